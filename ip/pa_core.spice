@@ -1,0 +1,31 @@
+* final driver, switch M1, cascode M2 and its triode bias
+.subckt pa_core drv g1 drain vg2 vdd vddh vss
+
+* FINAL DRIVER
+* sized for about 40 ps edges into M1's 0.6 pF gate
+xpd g1 drv vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xnd g1 drv vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* SWITCH AND CASCODE
+* M1 thin oxide for low Ron; node X never exceeds VG2 - Vth2
+xm1 x g1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
+* M2 thick oxide, held in triode by VG2 so that its resistance stays flat
+xm2 drain vg2 x vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+
+* VG2 BIAS
+* replica puts VG2 one Vth2 above the divider tap, 2.65 V at tt, about 20 uA from VDDH
+xrtop vddh vg2 vss sky130_fd_pr__res_high_po w=1 l=90
+xrep vg2 vg2 tap vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrbot tap vss vss sky130_fd_pr__res_high_po w=1 l=210
+
+* VG2 decoupling, 25 pF MIM and about 25 pF thick-oxide MOS
+xcdm1 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+xcdm2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+xcdn1 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
+xcdn2 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
+
+* estimated wire load
+cwg g1 vss 30f
+cwx x vss 20f
+cwd drain vss 30f
+.ends pa_core
