@@ -1,0 +1,221 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+import rfmeas
+from rfmeas import MeasurementError
+
+LEVELS = "0.0,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8"
+DWELL_NS = 10.0
+START_NS = 0.0
+WINDOW_PERIODS = 12
+EXPECT_AMP_1V8 = 1.0         # V peak at RFOUT, 10 dBm
+VENV_TOLERANCE_MV = 30.0
+REFERENCE_LEVEL = 1.8
+LOW_LEVEL = 0.5
+
+COLUMNS = ["rfin_src", "rfout", "venv", "ienv", "vdd", "idd", "vddh", "iddh",
+           "drain", "x", "vg2", "g1"]
+
+
+def level_tag(level):
+    text = f"{level:.2f}".rstrip("0")
+    if text.endswith("."):
+        text += "0"
+    return text.replace(".", "v")
+
+
+def parse_levels(text):
+    try:
+        levels = [round(float(item), 6) for item in text.split(",")]
+    except ValueError:
+        raise MeasurementError(f"--levels {text!r} is not a list of numbers") from None
+    for required in (LOW_LEVEL, REFERENCE_LEVEL):
+        if required not in levels:
+            raise MeasurementError(f"--levels must contain {required} V")
+    if any(level < 0 for level in levels) or len(set(levels)) != len(levels):
+        raise MeasurementError("--levels must be distinct and not negative")
+    return levels
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        description="Figures of the pa_sweep bench from its wrdata file.")
+    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/pa_sweep.dat)")
+    parser.add_argument("--levels", default=LEVELS,
+                        help="envelope levels in V, one dwell each, in order")
+    parser.add_argument("--dwell-ns", type=float, default=DWELL_NS)
+    parser.add_argument("--start-ns", type=float, default=START_NS,
+                        help="start of the first dwell")
+    parser.add_argument("--window-periods", type=int, default=WINDOW_PERIODS,
+                        help="carrier periods measured at the end of each dwell")
+    parser.add_argument("--expect-amp-1v8", type=float, default=EXPECT_AMP_1V8,
+                        help="expected RFOUT peak amplitude at 1.8 V, in V")
+    parser.add_argument("--venv-tolerance-mv", type=float, default=VENV_TOLERANCE_MV)
+    return parser.parse_args(argv)
+
+
+def data_path(arguments):
+    if arguments.data:
+        return arguments.data
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set and no --data was given")
+    return os.path.join(folder, "pa_sweep.dat")
+
+
+# PER-WINDOW MEASUREMENTS
+
+def measure_window(data, level, start, arguments):
+    time = data["time"]
+    periods = arguments.window_periods
+    window = {"level": level, "start": start}
+
+    venv_mean = rfmeas.window_mean(time, data["venv"], start, periods)
+    if abs(venv_mean - level) > arguments.venv_tolerance_mv * 1e-3:
+        raise MeasurementError(
+            f"mean venv {venv_mean:.4f} V in the window at {start * 1e9:.3f} ns is not"
+            f" the scheduled {level:g} V (deck and schedule disagree)")
+
+    reference = rfmeas.fundamental(time, data["rfin_src"], start, periods)
+    if abs(reference) < 1e-3:
+        raise MeasurementError(f"no drive at rfin_src in the window at {start * 1e9:.3f} ns")
+    output = rfmeas.fundamental(time, data["rfout"], start, periods)
+    window["amplitude"] = abs(output)
+    window["phase"] = rfmeas.phase_deg(output, reference)
+
+    if level == 0:
+        window["note"] = None
+        return window
+    expected = arguments.expect_amp_1v8 * level / REFERENCE_LEVEL
+    window["note"] = rfmeas.amplitude_gate(abs(output), expected)
+
+    pout = rfmeas.sine_power(abs(output))
+    pdc = rfmeas.window_mean(time, data["venv"] * data["ienv"], start, periods)
+    if window["note"] is None and pdc <= 0:
+        raise MeasurementError(
+            f"envelope power {pdc:g} W at {level:g} V is not positive (sign of ienv?)")
+    window["pout"] = pout
+    window["pdc"] = pdc
+    window["vgd_peak"] = rfmeas.window_peak(time, data["drain"] - data["vg2"], start, periods)
+    return window
+
+
+def reference_diagnostics(data, start, periods):
+    time = data["time"]
+    total = (data["venv"] * data["ienv"] + data["vdd"] * data["idd"]
+             + data["vddh"] * data["iddh"])
+    figures = {
+        "ptotal_mw": 1e3 * rfmeas.window_mean(time, total, start, periods),
+        "vg2_ripple_mv": 1e3 * rfmeas.window_peak_to_peak(time, data["vg2"], start, periods),
+    }
+
+    # The switch current peaks where node X is highest while M1 is on. X is higher
+    # still while M1 is off, so the search is limited to the upper half of the gate swing.
+    inside = rfmeas.window_mask(time, start, periods)
+    gate = data["g1"][inside]
+    if np.max(gate) <= 0:
+        raise MeasurementError("g1 never rises in the 1.8 V window")
+    on = np.flatnonzero(gate > 0.5 * np.max(gate))
+    peak = on[np.argmax(data["x"][inside][on])]
+    x = data["x"][inside][peak]
+    figures["m2_vgs_peak_v"] = data["vg2"][inside][peak] - x
+    figures["m2_vds_peak_v"] = data["drain"][inside][peak] - x
+    return figures
+
+
+# SWEEP
+
+def measure(data, arguments):
+    levels = parse_levels(arguments.levels)
+    dwell = arguments.dwell_ns * 1e-9
+    span = arguments.window_periods / rfmeas.F0
+    if arguments.window_periods < 1 or span > dwell:
+        raise MeasurementError(
+            f"{arguments.window_periods} carrier periods do not fit"
+            f" in a {arguments.dwell_ns:g} ns dwell")
+    if arguments.expect_amp_1v8 <= 0:
+        raise MeasurementError("--expect-amp-1v8 must be positive")
+
+    windows = {}
+    for index, level in enumerate(levels):
+        start = arguments.start_ns * 1e-9 + (index + 1) * dwell - span
+        windows[level] = measure_window(data, level, start, arguments)
+
+    active = [windows[level] for level in levels if level > 0]
+    low = windows[LOW_LEVEL]
+    top = windows[REFERENCE_LEVEL]
+    notes = [f"{window['level']:g} V window at {window['start'] * 1e9:.3f} ns: {window['note']},"
+             " so its figures are not printed"
+             for window in active if window["note"]]
+    all_running = not notes
+    figures = {}
+
+    # Specification figures
+    if top["note"] is None:
+        figures["pout_1v8_dbm"] = rfmeas.dbm(top["pout"])
+        figures["de_1v8_pct"] = 100.0 * top["pout"] / top["pdc"]
+    if low["note"] is None:
+        figures["de_0v5_pct"] = 100.0 * low["pout"] / low["pdc"]
+    if all_running:
+        figures["phase_spread_deg"] = rfmeas.phase_spread_deg(
+            [window["phase"] for window in active])
+        figures["amp_err_db"] = max(
+            abs(amplitude_error_db(window, top)) for window in active if window is not top)
+        figures["vgd_m2_peak_v"] = max(window["vgd_peak"] for window in active)
+    else:
+        notes.append("phase_spread_deg, amp_err_db and vgd_m2_peak_v need every window"
+                     f" from {LOW_LEVEL:g} to {REFERENCE_LEVEL:g} V and are not printed")
+    if top["note"] is None:
+        diagnostics = reference_diagnostics(data, top["start"], arguments.window_periods)
+        figures["ptotal_mw"] = diagnostics.pop("ptotal_mw")
+    else:
+        diagnostics = {}
+
+    # Diagnostics
+    if 0 in windows and low["note"] is None:
+        figures["feedthrough_db"] = 20.0 * np.log10(windows[0]["amplitude"] / low["amplitude"])
+    figures.update(diagnostics)
+
+    # Per level
+    for window in active:
+        if window["note"]:
+            continue
+        tag = level_tag(window["level"])
+        figures.setdefault(f"pout_{tag}_dbm", rfmeas.dbm(window["pout"]))
+        figures.setdefault(f"de_{tag}_pct", 100.0 * window["pout"] / window["pdc"])
+        figures[f"phase_{tag}_deg"] = window["phase"]
+        if window is not top and top["note"] is None:
+            figures[f"amp_err_{tag}_db"] = amplitude_error_db(window, top)
+
+    return figures, notes
+
+
+def amplitude_error_db(window, top):
+    measured = 20.0 * np.log10(window["amplitude"] / top["amplitude"])
+    ideal = 20.0 * np.log10(window["level"] / top["level"])
+    return measured - ideal
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    try:
+        path = data_path(arguments)
+        data = rfmeas.read_wrdata(path, COLUMNS)
+        figures, notes = measure(data, arguments)
+        lines = [rfmeas.figure_line(name, value) for name, value in figures.items()]
+    except MeasurementError as error:
+        print(f"pa_sweep_post: error: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        rfmeas.print_note(note)
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+import math
+import re
+
+import numpy as np
+
+F0 = 2.44e9                 # carrier, Hz
+LOAD_OHM = 50.0
+GATE_DB = 3.0               # allowed output amplitude error before a window is discarded
+POINTS_PER_PERIOD = 400     # uniform resampling grid
+MIN_POINTS_PER_PERIOD = 20  # coarsest simulator output accepted in a window
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# READING WRDATA FILES
+
+def read_wrdata(path, names, min_rows=2):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of arrays keyed by column name, with "time" always present.
+    """
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    header = lines[0].split()
+    if _is_number(header[0]):
+        raise MeasurementError(f"{path} has no header line (the deck must set wr_vecnames)")
+    if header[0] != "time":
+        raise MeasurementError(f"{path}: first column is {header[0]!r}, expected 'time'")
+    if "time" in header[1:]:
+        raise MeasurementError(f"{path}: time column repeated (the deck must set wr_singlescale)")
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise MeasurementError(f"{path}: column {', '.join(repeated)} appears more than once")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(
+            f"{path}: missing column {', '.join(missing)} (found {' '.join(header)})")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(
+                f"{path} line {number}: {len(fields)} fields, expected {len(header)}"
+                " (truncated or garbled row)")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            bad = next(field for field in fields if not _is_number(field))
+            raise MeasurementError(f"{path} line {number}: {bad!r} is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} line {number}: value is not finite")
+        rows.append(values)
+
+    if len(rows) < min_rows:
+        raise MeasurementError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+
+    table = np.array(rows)
+    time = table[:, 0]
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        index = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise MeasurementError(
+            f"{path} line {index + 2}: time {time[index]:.7e} does not increase"
+            f" (previous {time[index - 1]:.7e})")
+
+    return {name: table[:, column] for column, name in enumerate(header)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# WINDOWS OF WHOLE CARRIER PERIODS
+
+def window_stop(time, start, periods, f0=F0):
+    """End of a window of whole periods, checked against the data."""
+    stop = start + periods / f0
+    slack = 1e-6 / f0
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasurementError(
+            f"window {start * 1e9:.4f} to {stop * 1e9:.4f} ns lies outside the data"
+            f" ({time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns)")
+
+    inside = np.count_nonzero((time >= start) & (time <= stop))
+    if inside < MIN_POINTS_PER_PERIOD * periods:
+        raise MeasurementError(
+            f"window {start * 1e9:.4f} to {stop * 1e9:.4f} ns holds {inside} samples,"
+            f" fewer than {MIN_POINTS_PER_PERIOD} a carrier period")
+    return stop
+
+
+def window_grid(time, start, periods, f0=F0):
+    window_stop(time, start, periods, f0)
+    count = int(round(periods * POINTS_PER_PERIOD))
+    return start + np.arange(count) / (POINTS_PER_PERIOD * f0)
+
+
+def window_mask(time, start, periods, f0=F0):
+    """Simulator points inside the window."""
+    stop = window_stop(time, start, periods, f0)
+    return (time >= start) & (time <= stop)
+
+
+def window_values(time, signal, start, periods, f0=F0):
+    """Simulator points inside the window and the interpolated end points.
+
+    The extremes of the piecewise-linear signal are among these values.
+    """
+    stop = window_stop(time, start, periods, f0)
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, signal)
+    return np.concatenate([ends, signal[inside]])
+
+
+def window_mean(time, signal, start, periods, f0=F0):
+    grid = window_grid(time, start, periods, f0)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def window_peak(time, signal, start, periods, f0=F0):
+    return float(np.max(window_values(time, signal, start, periods, f0)))
+
+
+def window_peak_to_peak(time, signal, start, periods, f0=F0):
+    return float(np.ptp(window_values(time, signal, start, periods, f0)))
+
+
+# FUNDAMENTAL AND PHASE
+
+def fundamental(time, signal, start, periods, f0=F0):
+    """Peak phasor A exp(j phi) of the component A cos(2 pi f0 t + phi).
+
+    The signal is interpolated linearly onto a uniform grid and correlated over
+    whole periods, with t measured from zero so that windows compare directly.
+    """
+    grid = window_grid(time, start, periods, f0)
+    samples = np.interp(grid, time, signal)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * f0 * grid)))
+
+
+def wrap_deg(angle):
+    """Wrap to (-180, 180]."""
+    return 180.0 - np.mod(180.0 - np.asarray(angle, dtype=float), 360.0)
+
+
+def phase_deg(phasor, reference):
+    """Phase of phasor against reference, positive when phasor leads."""
+    if reference == 0:
+        raise MeasurementError("reference phasor is zero")
+    return float(wrap_deg(np.degrees(np.angle(phasor / reference))))
+
+
+def phase_spread_deg(phases):
+    """Max minus min of phases taken about their circular mean."""
+    radians = np.radians(np.asarray(phases, dtype=float))
+    if radians.size == 0:
+        raise MeasurementError("no phases to compare")
+    resultant = np.mean(np.exp(1j * radians))
+    if abs(resultant) < 1e-9:
+        raise MeasurementError("phases have no circular mean")
+    offsets = wrap_deg(np.degrees(radians - np.angle(resultant)))
+    return float(np.max(offsets) - np.min(offsets))
+
+
+# POWER
+
+def sine_power(amplitude, load=LOAD_OHM):
+    return amplitude**2 / (2.0 * load)
+
+
+def dbm(power):
+    return 10.0 * math.log10(power / 1e-3)
+
+
+# AMPLITUDE GATE
+
+def amplitude_gate(amplitude, expected, limit_db=GATE_DB):
+    """Why the window must not be measured, or None when the PA runs as expected."""
+    if expected <= 0:
+        raise MeasurementError(f"expected amplitude {expected:g} V is not positive")
+    if amplitude <= 0:
+        return f"no output where {expected:.4g} V was expected"
+    error_db = 20.0 * math.log10(amplitude / expected)
+    if abs(error_db) > limit_db:
+        return (f"output amplitude {amplitude:.4g} V is {error_db:+.2f} dB from the"
+                f" expected {expected:.4g} V")
+    return None
+
+
+# OUTPUT
+
+FIGURE_NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+
+def figure_line(name, value):
+    if not FIGURE_NAME.fullmatch(name):
+        raise ValueError(f"bad figure name {name!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    return f"{name} = {value + 0.0:.6g}"
+
+
+def print_figure(name, value):
+    print(figure_line(name, value))
+
+
+def print_note(text):
+    print(f"note: {text}")
