@@ -113,12 +113,13 @@ def reference_diagnostics(data, start, periods):
     }
 
     # The switch current peaks where node X is highest while M1 is on. X is higher
-    # still while M1 is off, so the search is limited to the upper half of the gate swing.
+    # still while M1 is off and during its gate edges, so the search is limited to
+    # the top tenth of the gate swing, where M1 is fully on.
     inside = rfmeas.window_mask(time, start, periods)
     gate = data["g1"][inside]
     if np.max(gate) <= 0:
         raise MeasurementError("g1 never rises in the 1.8 V window")
-    on = np.flatnonzero(gate > 0.5 * np.max(gate))
+    on = np.flatnonzero(gate > 0.9 * np.max(gate))
     peak = on[np.argmax(data["x"][inside][on])]
     x = data["x"][inside][peak]
     figures["m2_vgs_peak_v"] = data["vg2"][inside][peak] - x

@@ -23,7 +23,7 @@ COLUMNS = ["rfin_src", "rfout", "venv", "ienv", "vdd", "idd", "vddh", "iddh",
 VDD, IDD = 1.8, 4e-3
 VDDH, IDDH = 3.3, 50e-6
 VG2, VG2_RIPPLE = 2.4, 0.01
-X_ON_PEAK_PHASE = 2.0   # rad, where node X peaks while M1 conducts
+X_ON_PEAK_PHASE = 3.0   # rad, where node X peaks while M1 is fully on
 X_ON_PEAK = 0.55
 
 
