@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -56,14 +55,6 @@ def parse_arguments(argv):
     parser.add_argument("--venv-tolerance-mv", type=float, default=VENV_TOLERANCE_MV)
     return parser.parse_args(argv)
 
-
-def data_path(arguments):
-    if arguments.data:
-        return arguments.data
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set and no --data was given")
-    return os.path.join(folder, "pa_sweep.dat")
 
 
 # PER-WINDOW MEASUREMENTS
@@ -201,21 +192,8 @@ def amplitude_error_db(window, top):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-    try:
-        path = data_path(arguments)
-        data = rfmeas.read_wrdata(path, COLUMNS)
-        figures, notes = measure(data, arguments)
-        lines = [rfmeas.figure_line(name, value) for name, value in figures.items()]
-    except MeasurementError as error:
-        print(f"pa_sweep_post: error: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        rfmeas.print_note(note)
-    for line in lines:
-        print(line)
-    return 0
+    return rfmeas.run_post("pa_sweep_post", "pa_sweep.dat", COLUMNS, measure,
+                           parse_arguments(argv))
 
 
 if __name__ == "__main__":

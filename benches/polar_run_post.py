@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 
 import numpy as np
@@ -37,14 +36,6 @@ def parse_arguments(argv):
                         help="expected RFOUT peak amplitude at 1.8 V, in V")
     return parser.parse_args(argv)
 
-
-def data_path(arguments):
-    if arguments.data:
-        return arguments.data
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set and no --data was given")
-    return os.path.join(folder, "polar_run.dat")
 
 
 def window_start(end_ns):
@@ -100,10 +91,7 @@ def settle_time_ns(data, step_ns, final_amplitude):
 # TEST READ THROUGH THE SEQUENCER
 
 def reading_deg(data, start):
-    time = data["time"]
-    test = rfmeas.window_mean(time, data["test"], start, WINDOW_PERIODS)
-    vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
-    return test * 180.0 / vdd
+    return rfmeas.reading_deg(data["time"], data["test"], data["vdd"], start, WINDOW_PERIODS)
 
 
 def measure_test_read(data):
@@ -169,20 +157,8 @@ def measure(data, arguments):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-    try:
-        data = rfmeas.read_wrdata(data_path(arguments), COLUMNS)
-        figures, notes = measure(data, arguments)
-        lines = [rfmeas.figure_line(name, value) for name, value in figures.items()]
-    except MeasurementError as error:
-        print(f"polar_run_post: error: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        rfmeas.print_note(note)
-    for line in lines:
-        print(line)
-    return 0
+    return rfmeas.run_post("polar_run_post", "polar_run.dat", COLUMNS, measure,
+                           parse_arguments(argv))
 
 
 if __name__ == "__main__":

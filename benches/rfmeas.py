@@ -1,5 +1,7 @@
 import math
+import os
 import re
+import sys
 
 import numpy as np
 
@@ -188,6 +190,16 @@ def dbm(power):
     return 10.0 * math.log10(power / 1e-3)
 
 
+# DETECTOR READING
+
+def reading_deg(time, test, vdd, start, periods, f0=F0):
+    """Test-pin reading in degrees, V(TEST) x 180 / VDD, averaged over the window."""
+    supply = window_mean(time, vdd, start, periods, f0)
+    if supply <= 0:
+        raise MeasurementError(f"supply {supply:g} V in the reading window is not positive")
+    return window_mean(time, test, start, periods, f0) * 180.0 / supply
+
+
 # AMPLITUDE GATE
 
 def amplitude_gate(amplitude, expected, limit_db=GATE_DB):
@@ -223,3 +235,36 @@ def print_figure(name, value):
 
 def print_note(text):
     print(f"note: {text}")
+
+
+# POST SCRIPTS
+
+def data_path(explicit, file_name):
+    """The --data path, else the bench's file in $SIGNOFF_DIR."""
+    if explicit:
+        return explicit
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set and no --data was given")
+    return os.path.join(folder, file_name)
+
+
+def run_post(script, file_name, columns, measure, arguments):
+    """Read the bench's record, measure it and print notes and figures.
+
+    Returns the exit status: 1, with the reason on stderr, on any input that
+    cannot be read or measured.
+    """
+    try:
+        data = read_wrdata(data_path(arguments.data, file_name), columns)
+        figures, notes = measure(data, arguments)
+        lines = [figure_line(name, value) for name, value in figures.items()]
+    except MeasurementError as error:
+        print(f"{script}: error: {error}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print_note(note)
+    for line in lines:
+        print(line)
+    return 0

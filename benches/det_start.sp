@@ -1,0 +1,49 @@
+* det_start: detector start-up from det_en and route low, 0.5 V envelope
+.include $ROOT/ip/polar_pa.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param f0=2.44e9
+
+xpa rfin venv vdd vddh vss rfout test en det_en hold route vg2 polar_pa
+rload rfout vss 50
+ctest test vss 2p
+
+* SUPPLIES
+vvss vss 0 0
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.1
+vvddh vddh_src 0 {vddh}
+rvddh vddh_src vddh 10
+vvenv venv_src 0 0.5
+rvenv venv_src venv 0.2
+
+* RF DRIVE, 50 ohm source, about 30 ps edges
+brfin rfin_src 0 v={vdd}/2*(1+tanh(4.8*sin(2*pi*f0*time)))
+rrfin rfin_src rfin 50
+
+* CONTROL PINS THROUGH KIT BUFFERS
+* The smallest output (0.5 V envelope) gives the limiter its slowest start.
+ven en_src 0 {vdd}
+vdet det_en_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vroute route_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vhold hold_src 0 0
+xbufen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+xbufdet det_en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+xbufhold hold_src vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+xbufroute route_src vss vss vdd vdd route sky130_fd_sc_hd__buf_2
+* estimated wire load
+cwen en vss 20f
+cwdet det_en vss 20f
+cwhold hold vss 20f
+cwroute route vss 20f
+
+.control
+set num_threads=1
+save rfin_src rfout vdd test det_en
+tran 2p 150n 0 5p
+
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata det_start.dat rfin_src rfout vdd test det_en
+.endc
+.end

@@ -1,0 +1,71 @@
+import argparse
+import sys
+
+import numpy as np
+
+import rfmeas
+from rfmeas import MeasurementError
+
+# SCHEDULE OF THE DET_START DECK
+ENVELOPE = 0.5                # V, all through the run
+FINAL_END_NS = 150.0          # the final reading is the last WINDOW_PERIODS periods
+STEADY_NS = 25.0              # the reading must already be final this long before the end
+WINDOW_PERIODS = 12
+BAND_DEG = 0.5
+EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
+
+COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en"]
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description="Figures of the det_start bench.")
+    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/det_start.dat)")
+    parser.add_argument("--expect-amp-1v8", type=float, default=EXPECT_AMP_1V8,
+                        help="expected RFOUT peak amplitude at 1.8 V, in V")
+    return parser.parse_args(argv)
+
+
+def enable_time(time, det_en, vdd):
+    above = np.flatnonzero(det_en > 0.5 * vdd)
+    if above.size == 0 or above[0] == 0:
+        raise MeasurementError("det_en does not rise during the run")
+    index = above[0]
+    fraction = (0.5 * vdd - det_en[index - 1]) / (det_en[index] - det_en[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def measure(data, arguments):
+    if arguments.expect_amp_1v8 <= 0:
+        raise MeasurementError("--expect-amp-1v8 must be positive")
+    time = data["time"]
+    start = FINAL_END_NS * 1e-9 - WINDOW_PERIODS / rfmeas.F0
+    vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
+    output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
+
+    enabled = enable_time(time, data["det_en"], vdd)
+    final = rfmeas.reading_deg(time, data["test"], data["vdd"], start, WINDOW_PERIODS)
+    reading = data["test"] * 180.0 / vdd
+    outside = np.flatnonzero((time > enabled) & (np.abs(reading - final) > BAND_DEG))
+
+    figures = {"final_reading_deg": final}
+    notes = []
+    note = rfmeas.amplitude_gate(abs(output), arguments.expect_amp_1v8 * ENVELOPE / 1.8)
+    if note:
+        notes.append(f"final window: {note}")
+    if outside.size and time[outside[-1]] > (FINAL_END_NS - STEADY_NS) * 1e-9:
+        notes.append(f"the reading is still moving {STEADY_NS:g} ns before the end of the run")
+    if notes:
+        notes.append("startup_ns is not printed")
+    else:
+        settled = time[outside[-1]] if outside.size else enabled
+        figures["startup_ns"] = (settled - enabled) * 1e9
+    return figures, notes
+
+
+def main(argv=None):
+    return rfmeas.run_post("det_start_post", "det_start.dat", COLUMNS, measure,
+                           parse_arguments(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

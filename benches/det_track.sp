@@ -1,0 +1,53 @@
+* det_track: detector readings at 0.5 and 1.8 V envelope through hold and route
+.include $ROOT/ip/polar_pa.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param f0=2.44e9
+
+xpa rfin venv vdd vddh vss rfout test en det_en hold route vg2 polar_pa
+rload rfout vss 50
+ctest test vss 2p
+
+* SUPPLIES
+vvss vss 0 0
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.1
+vvddh vddh_src 0 {vddh}
+rvddh vddh_src vddh 10
+
+* ENVELOPE, 0.5 V then 1.8 V from 75 ns
+vvenv venv_src 0 pwl(0 0.5 75n 0.5 77n 1.8)
+rvenv venv_src venv 0.2
+
+* RF DRIVE, 50 ohm source, about 30 ps edges
+brfin rfin_src 0 v={vdd}/2*(1+tanh(4.8*sin(2*pi*f0*time)))
+rrfin rfin_src rfin 50
+
+* CONTROL PINS THROUGH KIT BUFFERS
+* Detector and route are on from the operating point, as after the sequencer's
+* read command. Hold from 60 to 75 ns and from 140 ns.
+ven en_src 0 {vdd}
+vdet det_en_src 0 {vdd}
+vroute route_src 0 {vdd}
+vhold hold_src 0 pwl(0 0 60n 0 60.1n {vdd} 75n {vdd} 75.1n 0 140n 0 140.1n {vdd})
+xbufen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+xbufdet det_en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+xbufhold hold_src vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+xbufroute route_src vss vss vdd vdd route sky130_fd_sc_hd__buf_2
+* estimated wire load
+cwen en vss 20f
+cwdet det_en vss 20f
+cwhold hold vss 20f
+cwroute route vss 20f
+
+.control
+set num_threads=1
+save rfin_src rfout venv vdd test hold xpa.g1
+tran 2p 155n 0 5p
+
+let g1 = v(xpa.g1)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata det_track.dat rfin_src rfout venv vdd test hold g1
+.endc
+.end

@@ -1,0 +1,94 @@
+import argparse
+import sys
+
+import rfmeas
+from rfmeas import MeasurementError
+
+# SCHEDULE OF THE DET_TRACK DECK
+# Each window is the last WINDOW_PERIODS carrier periods before its end time (ns).
+STATES = [            # envelope (V), phase window end, held reading window end
+    (0.5, 60.0, 75.0),
+    (1.8, 140.0, 155.0),
+]
+WINDOW_PERIODS = 12
+EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
+VENV_TOLERANCE_MV = 30.0
+
+COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "g1"]
+
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(description="Figures of the det_track bench.")
+    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/det_track.dat)")
+    parser.add_argument("--expect-amp-1v8", type=float, default=EXPECT_AMP_1V8,
+                        help="expected RFOUT peak amplitude at 1.8 V, in V")
+    return parser.parse_args(argv)
+
+
+
+def window_start(end_ns):
+    return end_ns * 1e-9 - WINDOW_PERIODS / rfmeas.F0
+
+
+def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
+    time = data["time"]
+    start = window_start(phase_end)
+    venv = rfmeas.window_mean(time, data["venv"], start, WINDOW_PERIODS)
+    if abs(venv - level) > VENV_TOLERANCE_MV * 1e-3:
+        raise MeasurementError(
+            f"mean venv {venv:.4f} V in the window ending at {phase_end:g} ns is not the"
+            f" scheduled {level:g} V (deck and schedule disagree)")
+
+    drive = rfmeas.fundamental(time, data["rfin_src"], start, WINDOW_PERIODS)
+    gate = rfmeas.fundamental(time, data["g1"], start, WINDOW_PERIODS)
+    output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
+    if abs(drive) < 1e-3 or abs(gate) < 1e-3:
+        raise MeasurementError(f"no drive in the window ending at {phase_end:g} ns")
+
+    return {
+        "level": level,
+        "phase": rfmeas.phase_deg(output, drive),
+        "detector_phase": rfmeas.phase_deg(output, gate),
+        "reading": rfmeas.reading_deg(time, data["test"], data["vdd"],
+                                      window_start(read_end), WINDOW_PERIODS),
+        "ripple": rfmeas.window_peak_to_peak(time, data["test"], start, WINDOW_PERIODS)
+                  * 180.0 / rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS),
+        "note": rfmeas.amplitude_gate(abs(output), expect_amp_1v8 * level / 1.8),
+    }
+
+
+def measure(data, arguments):
+    if arguments.expect_amp_1v8 <= 0:
+        raise MeasurementError("--expect-amp-1v8 must be positive")
+    low, high = (measure_state(data, level, phase_end, read_end, arguments.expect_amp_1v8)
+                 for level, phase_end, read_end in STATES)
+
+    # The XOR reads the size of the RFOUT-to-gate phase, so a lead of RFOUT raises
+    # the reading only while that phase is positive.
+    direction = 1.0 if high["detector_phase"] > 0 else -1.0
+    phase_change = rfmeas.wrap_deg(high["phase"] - low["phase"])
+    reading_change = high["reading"] - low["reading"]
+
+    figures = {
+        "xor_phase_deg": high["reading"],
+        "reading_0v5_deg": low["reading"],
+        "reading_1v8_deg": high["reading"],
+        "phase_change_deg": phase_change,
+        "ripple_deg": max(low["ripple"], high["ripple"]),
+    }
+    notes = [f"{state['level']:g} V window: {state['note']}" for state in (low, high)
+             if state["note"]]
+    if notes:
+        notes.append("track_err_deg is not printed")
+    else:
+        figures["track_err_deg"] = abs(reading_change - direction * phase_change)
+    return figures, notes
+
+
+def main(argv=None):
+    return rfmeas.run_post("det_track_post", "det_track.dat", COLUMNS, measure,
+                           parse_arguments(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
