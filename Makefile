@@ -1,12 +1,23 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
 
-BUILD := build
+BUILD  := build
+CONFIG := signoff/polar_pa.toml
 
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
 
-.PHONY: rtl-test clean
+.PHONY: sweep cosim test rtl-test unit signoff clean
+
+# Typical envelope sweep of the whole macro, with its table of figures
+sweep: cosim
+	$(SIGNOFF) sim $(CONFIG) pa_sweep --corner tt
+
+cosim: $(BUILD)/pa_test_seq.vvp
+
+test: cosim rtl-test unit signoff
 
 $(BUILD)/pa_test_seq.vvp: $(RTL_SOURCES) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s pa_test_seq -o $@ $(RTL_SOURCES)
@@ -18,6 +29,14 @@ $(BUILD)/pa_test_seq_tb.vvp: $(RTL_SOURCES) $(RTL_BENCH) | $(BUILD)
 rtl-test: $(BUILD)/pa_test_seq_tb.vvp
 	$(VVP) -n $< | tee $(BUILD)/pa_test_seq_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/pa_test_seq_tb.log
+
+unit:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Whole sign-off; SIGNOFF FAIL exits non-zero. Open rows are listed after it.
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 $(BUILD):
 	mkdir -p $@
