@@ -1,0 +1,14 @@
+* polar class-E PA macro, top level
+.subckt polar_pa rfin venv vdd vddh vss rfout test en det_en hold route vg2
+
+* POWER PATH
+xpre rfin en drv vdd vss pa_predriver
+xcore drv g1 drain vg2 vdd vddh vss pa_core
+xload drain venv rfout vss pa_load
+
+* TEST-MODE DETECTOR
+xlimsig rfout sig det_en vdd vss det_limiter
+xlimref g1 ref det_en vdd vss det_limiter
+xxor sig ref hold xor vdd vss det_xor
+xfilt xor test route vdd vss det_filter
+.ends polar_pa
