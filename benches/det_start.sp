@@ -23,8 +23,8 @@ rrfin rfin_src rfin 50
 * CONTROL PINS THROUGH KIT BUFFERS
 * The smallest output (0.5 V envelope) gives the limiter its slowest start.
 ven en_src 0 {vdd}
-vdet det_en_src 0 pwl(0 0 20n 0 20.1n {vdd})
-vroute route_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vdet det_en_src 0 pwl(0 0 10n 0 10.1n {vdd})
+vroute route_src 0 pwl(0 0 10n 0 10.1n {vdd})
 vhold hold_src 0 0
 xbufen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbufdet det_en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
@@ -39,7 +39,7 @@ cwroute route vss 20f
 .control
 set num_threads=1
 save rfin_src rfout vdd test det_en
-tran 2p 150n 0 5p
+tran 2p 260n 0 5p
 
 set wr_singlescale
 set wr_vecnames

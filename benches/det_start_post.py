@@ -8,8 +8,8 @@ from rfmeas import MeasurementError
 
 # SCHEDULE OF THE DET_START DECK
 ENVELOPE = 0.5                # V, all through the run
-FINAL_END_NS = 150.0          # the final reading is the last WINDOW_PERIODS periods
-STEADY_NS = 25.0              # the reading must already be final this long before the end
+FINAL_END_NS = 260.0          # the final reading is the last WINDOW_PERIODS periods
+STEADY_NS = 40.0              # the reading must already be final this long before the end
 WINDOW_PERIODS = 12
 BAND_DEG = 0.5
 EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT

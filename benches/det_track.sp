@@ -14,8 +14,8 @@ rvdd vdd_src vdd 0.1
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh 10
 
-* ENVELOPE, 0.5 V then 1.8 V from 75 ns
-vvenv venv_src 0 pwl(0 0.5 75n 0.5 77n 1.8)
+* ENVELOPE, 0.5 V then 1.8 V from 145 ns
+vvenv venv_src 0 pwl(0 0.5 145n 0.5 147n 1.8)
 rvenv venv_src venv 0.2
 
 * RF DRIVE, 50 ohm source, about 30 ps edges
@@ -24,11 +24,12 @@ rrfin rfin_src rfin 50
 
 * CONTROL PINS THROUGH KIT BUFFERS
 * Detector and route are on from the operating point, as after the sequencer's
-* read command. Hold from 60 to 75 ns and from 140 ns.
+* read command. Hold from 130 to 145 ns and from 245 ns, six filter time constants
+* after each start.
 ven en_src 0 {vdd}
 vdet det_en_src 0 {vdd}
 vroute route_src 0 {vdd}
-vhold hold_src 0 pwl(0 0 60n 0 60.1n {vdd} 75n {vdd} 75.1n 0 140n 0 140.1n {vdd})
+vhold hold_src 0 pwl(0 0 130n 0 130.1n {vdd} 145n {vdd} 145.1n 0 245n 0 245.1n {vdd})
 xbufen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbufdet det_en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
 xbufhold hold_src vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
@@ -42,7 +43,7 @@ cwroute route vss 20f
 .control
 set num_threads=1
 save rfin_src rfout venv vdd test hold xpa.g1
-tran 2p 155n 0 5p
+tran 2p 260n 0 5p
 
 let g1 = v(xpa.g1)
 set wr_singlescale

@@ -7,8 +7,8 @@ from rfmeas import MeasurementError
 # SCHEDULE OF THE DET_TRACK DECK
 # Each window is the last WINDOW_PERIODS carrier periods before its end time (ns).
 STATES = [            # envelope (V), phase window end, held reading window end
-    (0.5, 60.0, 75.0),
-    (1.8, 140.0, 155.0),
+    (0.5, 130.0, 145.0),
+    (1.8, 245.0, 260.0),
 ]
 WINDOW_PERIODS = 12
 EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT

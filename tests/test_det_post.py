@@ -44,8 +44,8 @@ def run(script, path):
 
 def write_track(path, phases=(-90.0, -85.0), readings=(80.0, 86.0), detector_phase=90.0,
                 ripples=(0.05, 0.02), gain_db=0.0):
-    time = grid(155e-9)
-    high = time >= 76e-9
+    time = grid(260e-9)
+    high = time >= 146e-9
     level = np.where(high, 1.8, 0.5)
     output = np.radians(np.where(high, phases[1], phases[0]))
     # gate phase chosen so that RFOUT sits detector_phase from the gate at 1.8 V
@@ -108,7 +108,7 @@ def test_track_missing_and_garbled_input_fail(tmp_path):
 # DET_START
 
 def write_start(path, tau=8e-9, final_deg=90.0, gain_db=0.0, enable=20.2e-9):
-    time = grid(150e-9)
+    time = grid(260e-9)
     since = np.clip(time - enable, 0.0, None)
     reading = np.where(time > enable, final_deg * (1 - np.exp(-since / tau)), 0.0)
     columns = {
@@ -129,7 +129,7 @@ def test_startup_known_answer(tmp_path):
 
 
 def test_startup_still_moving_prints_nothing(tmp_path):
-    result, figures = run(START, write_start(tmp_path / "det_start.dat", tau=40e-9))
+    result, figures = run(START, write_start(tmp_path / "det_start.dat", tau=60e-9))
     assert "startup_ns" not in figures
     assert "still moving" in result.stdout
 
@@ -140,6 +140,6 @@ def test_startup_dead_pa_prints_nothing(tmp_path):
 
 
 def test_startup_without_enable_fails(tmp_path):
-    result, _ = run(START, write_start(tmp_path / "det_start.dat", enable=200e-9))
+    result, _ = run(START, write_start(tmp_path / "det_start.dat", enable=300e-9))
     assert result.returncode != 0
     assert "det_en does not rise" in result.stderr
