@@ -38,12 +38,13 @@ cwroute route vss 20f
 
 .control
 set num_threads=1
-save rfin_src rfout vdd test det_en
+save rfin_src rfout vdd test det_en xpa.g1
 tran 2p 260n 0 5p
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata det_start.dat rfin_src rfout vdd test det_en
+let g1 = v(xpa.g1)
+wrdata det_start.dat rfin_src rfout vdd test det_en g1
 .endc
 .end

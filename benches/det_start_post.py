@@ -14,7 +14,7 @@ WINDOW_PERIODS = 12
 BAND_DEG = 0.5
 EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
 
-COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en"]
+COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en", "g1"]
 
 
 def parse_arguments(argv):
@@ -41,6 +41,9 @@ def measure(data, arguments):
     start = FINAL_END_NS * 1e-9 - WINDOW_PERIODS / rfmeas.F0
     vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
     output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
+    gate = rfmeas.fundamental(time, data["g1"], start, WINDOW_PERIODS)
+    if abs(gate) < 1e-3:
+        raise MeasurementError("no drive at M1's gate in the final window")
 
     enabled = enable_time(time, data["det_en"], vdd)
     final = rfmeas.reading_deg(time, data["test"], data["vdd"], start, WINDOW_PERIODS)
@@ -52,6 +55,10 @@ def measure(data, arguments):
     note = rfmeas.amplitude_gate(abs(output), arguments.expect_amp_1v8 * ENVELOPE / 1.8)
     if note:
         notes.append(f"final window: {note}")
+    # A detector that never toggles also settles, so its final reading must be real.
+    mismatch = rfmeas.reading_mismatch(final, output, gate)
+    if mismatch:
+        notes.append(mismatch)
     if outside.size and time[outside[-1]] > (FINAL_END_NS - STEADY_NS) * 1e-9:
         notes.append(f"the reading is still moving {STEADY_NS:g} ns before the end of the run")
     if notes:

@@ -23,7 +23,6 @@ HELD_END_NS = 780.0           # after the envelope has moved back to 1.8 V
 WINDOW_PERIODS = 12
 EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
 VENV_TOLERANCE_MV = 30.0
-READING_TOLERANCE_DEG = 20.0  # test reading against the M1-gate-to-RFOUT phase
 HOLD_DRIFT_DEG = 0.5          # held reading while the envelope moves
 
 COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "hold", "g1"]
@@ -116,10 +115,9 @@ def measure_test_read(data):
     notes = []
     if hold_before > 0.5 * vdd or hold_after < 0.5 * vdd:
         notes.append("HOLD is not low before the hold time and high after it")
-    mismatch = result["test_reading_deg"] - result["test_phase_deg"]
-    if abs(mismatch) > READING_TOLERANCE_DEG:
-        notes.append(f"test reading is {mismatch:+.2f} deg from the M1-gate-to-RFOUT phase"
-                     f" (tolerance {READING_TOLERANCE_DEG:g} deg)")
+    mismatch = rfmeas.reading_mismatch(result["test_reading_deg"], output, gate)
+    if mismatch:
+        notes.append(mismatch)
     if abs(result["test_hold_drift_deg"]) > HOLD_DRIFT_DEG:
         notes.append(f"held reading moved {result['test_hold_drift_deg']:+.2f} deg"
                      f" (tolerance {HOLD_DRIFT_DEG:g} deg)")

@@ -10,6 +10,7 @@ LOAD_OHM = 50.0
 GATE_DB = 3.0               # allowed output amplitude error before a window is discarded
 POINTS_PER_PERIOD = 400     # uniform resampling grid
 MIN_POINTS_PER_PERIOD = 20  # coarsest simulator output accepted in a window
+READING_TOLERANCE_DEG = 20.0  # detector reading against the phase it reads
 
 
 class MeasurementError(Exception):
@@ -198,6 +199,16 @@ def reading_deg(time, test, vdd, start, periods, f0=F0):
     if supply <= 0:
         raise MeasurementError(f"supply {supply:g} V in the reading window is not positive")
     return window_mean(time, test, start, periods, f0) * 180.0 / supply
+
+
+def reading_mismatch(reading, output, gate, tolerance_deg=READING_TOLERANCE_DEG):
+    """Why a test reading cannot stand, or None when it matches the phase of
+    RFOUT against M1's gate (the XOR reads its size) within the tolerance."""
+    expected = abs(phase_deg(output, gate))
+    if abs(reading - expected) > tolerance_deg:
+        return (f"test reading {reading:.2f} deg is {reading - expected:+.2f} deg from the"
+                f" M1-gate-to-RFOUT phase {expected:.2f} deg (tolerance {tolerance_deg:g} deg)")
+    return None
 
 
 # AMPLITUDE GATE

@@ -117,6 +117,8 @@ def write_start(path, tau=8e-9, final_deg=90.0, gain_db=0.0, enable=20.2e-9):
         "vdd": np.full_like(time, VDD),
         "test": reading * VDD / 180,
         "det_en": np.where(time > enable, VDD, 0.0),
+        # RFOUT leads the gate by 90 deg, which a working detector reads
+        "g1": VDD / 2 * (1 + np.sin(OMEGA * time - math.pi / 2)),
     }
     return write(path, time, columns)
 
@@ -132,6 +134,12 @@ def test_startup_still_moving_prints_nothing(tmp_path):
     result, figures = run(START, write_start(tmp_path / "det_start.dat", tau=60e-9))
     assert "startup_ns" not in figures
     assert "still moving" in result.stdout
+
+
+def test_startup_of_a_dead_detector_prints_nothing(tmp_path):
+    result, figures = run(START, write_start(tmp_path / "det_start.dat", final_deg=5.0))
+    assert "startup_ns" not in figures
+    assert "M1-gate-to-RFOUT" in result.stdout
 
 
 def test_startup_dead_pa_prints_nothing(tmp_path):

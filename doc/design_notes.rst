@@ -1,0 +1,68 @@
+Design notes
+============
+
+Each entry is a failure met while building the macro, with its cause and the fix
+that was made. Figures are from the schematic at the typical corner unless stated.
+
+Gate duty cycle of M1
+---------------------
+
+The first drive chain put M1's gate high for 70 % of the carrier period instead of
+50 %. The NAND2's 1.5 um pull-ups were too weak against its stacked pull-down, so
+its output rose late and every later stage carried the error. We widened the NAND
+pull-ups to 4 um. The duty cycle at the gate is now 50.0 %, with an input
+capacitance still below 20 fF.
+
+Floating node in the stacked shunt capacitor
+--------------------------------------------
+
+The shunt capacitance is two MIMs in series for the drain swing. Their middle node
+had no DC path, and the operating point failed with a singular matrix. Two 1 Mohm
+res_high_po bleeds now split the DC across the stack.
+
+Phase spread of the first load network
+--------------------------------------
+
+With the textbook class-E shunt capacitance (0.685/(omega R) at R = 150 ohm, which
+M2's drain capacitance alone nearly fills) the output phase moved by 21 deg from 0.5
+to 1.8 V. An AC run of the core with M1 off shows why: the drain sees 1.15 pF at
+0.1 V but only 0.18 pF above 2.2 V. While the drain is below VG2 - Vth2, M2 conducts
+and adds node X and its own channel (about 0.9 pF) to the drain. At a 0.5 V envelope
+this holds for almost the whole off time, and at 1.8 V for a small part of it. The
+network is therefore tuned at high envelope and far too capacitive at low envelope.
+
+Narrower switches and a lower R_drain did not help (24 to 36 deg). A neutralising
+capacitor from the predriver output to node X made the spread worse and was dropped.
+What works is to put the drain on the capacitive side at every envelope, where the
+phase is flat, and to hold M2 in triode with more overdrive:
+
+- shunt MIM 0.4 pF beside the devices (about twice the class-E value)
+- VG2 raised from 2.5 to 2.65 V
+- series resonator at a loaded Q of 0.8, to win back part of the efficiency
+
+The spread is now 6.2 deg with 34.9 % drain efficiency at 1.8 V. The price is about
+5 points of efficiency at 1.8 V against the first network.
+
+Phase steps of the drive source
+-------------------------------
+
+The polar_run drive takes its phase from pwl() in a B source. Past its last point
+pwl() extrapolates with the last slope, so the phase ran away after the last step.
+A final point at 1 s now holds the phase.
+
+Reset of the sequencer in co-simulation
+---------------------------------------
+
+Icarus starts with every d_cosim input at 0, before its processes wait on an edge,
+so a reset that is low at time zero is never seen and the outputs stay unknown until
+the first clock. The benches raise RST_N at time zero and pulse it low from 2 to
+15 ns.
+
+Current peak of the switch in pa_sweep
+--------------------------------------
+
+The first search for M2's operating point at the switch current peak took the
+highest node X while M1's gate was above half swing. That instant fell on the gate's
+falling edge, where X is already rising, and read M2 as saturated (VGS 1.11 V,
+VDS 1.55 V). The search now takes the top tenth of the gate swing, where M1 is fully
+on, and reads VGS 2.58 V and VDS 0.22 V.
