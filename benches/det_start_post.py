@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import numpy as np
@@ -18,11 +17,7 @@ COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en", "g1"]
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(description="Figures of the det_start bench.")
-    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/det_start.dat)")
-    parser.add_argument("--expect-amp-1v8", type=float, default=EXPECT_AMP_1V8,
-                        help="expected RFOUT peak amplitude at 1.8 V, in V")
-    return parser.parse_args(argv)
+    return rfmeas.argument_parser("det_start", EXPECT_AMP_1V8).parse_args(argv)
 
 
 def enable_time(time, det_en, vdd):
@@ -35,8 +30,6 @@ def enable_time(time, det_en, vdd):
 
 
 def measure(data, arguments):
-    if arguments.expect_amp_1v8 <= 0:
-        raise MeasurementError("--expect-amp-1v8 must be positive")
     time = data["time"]
     start = FINAL_END_NS * 1e-9 - WINDOW_PERIODS / rfmeas.F0
     vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)

@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import rfmeas
@@ -18,12 +17,7 @@ COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "g1"]
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(description="Figures of the det_track bench.")
-    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/det_track.dat)")
-    parser.add_argument("--expect-amp-1v8", type=float, default=EXPECT_AMP_1V8,
-                        help="expected RFOUT peak amplitude at 1.8 V, in V")
-    return parser.parse_args(argv)
-
+    return rfmeas.argument_parser("det_track", EXPECT_AMP_1V8).parse_args(argv)
 
 
 def window_start(end_ns):
@@ -33,17 +27,11 @@ def window_start(end_ns):
 def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
     time = data["time"]
     start = window_start(phase_end)
-    venv = rfmeas.window_mean(time, data["venv"], start, WINDOW_PERIODS)
-    if abs(venv - level) > VENV_TOLERANCE_MV * 1e-3:
-        raise MeasurementError(
-            f"mean venv {venv:.4f} V in the window ending at {phase_end:g} ns is not the"
-            f" scheduled {level:g} V (deck and schedule disagree)")
-
-    drive = rfmeas.fundamental(time, data["rfin_src"], start, WINDOW_PERIODS)
+    drive, output = rfmeas.drive_and_output(data, level, start, WINDOW_PERIODS,
+                                            VENV_TOLERANCE_MV)
     gate = rfmeas.fundamental(time, data["g1"], start, WINDOW_PERIODS)
-    output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
-    if abs(drive) < 1e-3 or abs(gate) < 1e-3:
-        raise MeasurementError(f"no drive in the window ending at {phase_end:g} ns")
+    if abs(gate) < 1e-3:
+        raise MeasurementError(f"no drive at M1's gate in the window ending at {phase_end:g} ns")
 
     return {
         "level": level,
@@ -58,8 +46,6 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
 
 
 def measure(data, arguments):
-    if arguments.expect_amp_1v8 <= 0:
-        raise MeasurementError("--expect-amp-1v8 must be positive")
     low, high = (measure_state(data, level, phase_end, read_end, arguments.expect_amp_1v8)
                  for level, phase_end, read_end in STATES)
 

@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import numpy as np
@@ -40,9 +39,7 @@ def parse_levels(text):
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(
-        description="Figures of the pa_sweep bench from its wrdata file.")
-    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/pa_sweep.dat)")
+    parser = rfmeas.argument_parser("pa_sweep", EXPECT_AMP_1V8)
     parser.add_argument("--levels", default=LEVELS,
                         help="envelope levels in V, one dwell each, in order")
     parser.add_argument("--dwell-ns", type=float, default=DWELL_NS)
@@ -50,11 +47,8 @@ def parse_arguments(argv):
                         help="start of the first dwell")
     parser.add_argument("--window-periods", type=int, default=WINDOW_PERIODS,
                         help="carrier periods measured at the end of each dwell")
-    parser.add_argument("--expect-amp-1v8", type=float, default=EXPECT_AMP_1V8,
-                        help="expected RFOUT peak amplitude at 1.8 V, in V")
     parser.add_argument("--venv-tolerance-mv", type=float, default=VENV_TOLERANCE_MV)
     return parser.parse_args(argv)
-
 
 
 # PER-WINDOW MEASUREMENTS
@@ -64,16 +58,8 @@ def measure_window(data, level, start, arguments):
     periods = arguments.window_periods
     window = {"level": level, "start": start}
 
-    venv_mean = rfmeas.window_mean(time, data["venv"], start, periods)
-    if abs(venv_mean - level) > arguments.venv_tolerance_mv * 1e-3:
-        raise MeasurementError(
-            f"mean venv {venv_mean:.4f} V in the window at {start * 1e9:.3f} ns is not"
-            f" the scheduled {level:g} V (deck and schedule disagree)")
-
-    reference = rfmeas.fundamental(time, data["rfin_src"], start, periods)
-    if abs(reference) < 1e-3:
-        raise MeasurementError(f"no drive at rfin_src in the window at {start * 1e9:.3f} ns")
-    output = rfmeas.fundamental(time, data["rfout"], start, periods)
+    reference, output = rfmeas.drive_and_output(data, level, start, periods,
+                                                arguments.venv_tolerance_mv)
     window["amplitude"] = abs(output)
     window["phase"] = rfmeas.phase_deg(output, reference)
 
@@ -128,8 +114,6 @@ def measure(data, arguments):
         raise MeasurementError(
             f"{arguments.window_periods} carrier periods do not fit"
             f" in a {arguments.dwell_ns:g} ns dwell")
-    if arguments.expect_amp_1v8 <= 0:
-        raise MeasurementError("--expect-amp-1v8 must be positive")
 
     windows = {}
     for index, level in enumerate(levels):

@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import numpy as np
@@ -29,12 +28,7 @@ COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "hold", "g1"]
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(description="Figures of the polar_run bench.")
-    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/polar_run.dat)")
-    parser.add_argument("--expect-amp-1v8", type=float, default=EXPECT_AMP_1V8,
-                        help="expected RFOUT peak amplitude at 1.8 V, in V")
-    return parser.parse_args(argv)
-
+    return rfmeas.argument_parser("polar_run", EXPECT_AMP_1V8).parse_args(argv)
 
 
 def window_start(end_ns):
@@ -44,18 +38,8 @@ def window_start(end_ns):
 # PHASE AND ENVELOPE STEPS
 
 def measure_phase_window(data, end_ns, level, expect_amp_1v8):
-    time = data["time"]
-    start = window_start(end_ns)
-    venv = rfmeas.window_mean(time, data["venv"], start, WINDOW_PERIODS)
-    if abs(venv - level) > VENV_TOLERANCE_MV * 1e-3:
-        raise MeasurementError(
-            f"mean venv {venv:.4f} V in the window ending at {end_ns:g} ns is not the"
-            f" scheduled {level:g} V (deck and schedule disagree)")
-
-    reference = rfmeas.fundamental(time, data["rfin_src"], start, WINDOW_PERIODS)
-    if abs(reference) < 1e-3:
-        raise MeasurementError(f"no drive at rfin_src in the window ending at {end_ns:g} ns")
-    output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
+    reference, output = rfmeas.drive_and_output(data, level, window_start(end_ns),
+                                                WINDOW_PERIODS, VENV_TOLERANCE_MV)
     expected = expect_amp_1v8 * level / 1.8
     return {
         "end": end_ns,
@@ -127,8 +111,6 @@ def measure_test_read(data):
 # RUN
 
 def measure(data, arguments):
-    if arguments.expect_amp_1v8 <= 0:
-        raise MeasurementError("--expect-amp-1v8 must be positive")
     windows = [measure_phase_window(data, end, level, arguments.expect_amp_1v8)
                for end, level in PHASE_WINDOWS]
     notes = [f"window ending at {window['end']:g} ns: {window['note']}"

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -250,6 +251,29 @@ def print_note(text):
 
 # POST SCRIPTS
 
+def argument_parser(bench, expect_amp_1v8):
+    """Options that every post script takes: its record and the expected output."""
+    parser = argparse.ArgumentParser(description=f"Figures of the {bench} bench.")
+    parser.add_argument("--data", help=f"wrdata file (default $SIGNOFF_DIR/{bench}.dat)")
+    parser.add_argument("--expect-amp-1v8", type=float, default=expect_amp_1v8,
+                        help="expected RFOUT peak amplitude at 1.8 V, in V")
+    return parser
+
+
+def drive_and_output(data, level, start, periods, tolerance_mv):
+    """Phasors of the drive source and of RFOUT in a window at a scheduled envelope."""
+    time = data["time"]
+    venv = window_mean(time, data["venv"], start, periods)
+    if abs(venv - level) > tolerance_mv * 1e-3:
+        raise MeasurementError(
+            f"mean venv {venv:.4f} V in the window at {start * 1e9:.3f} ns is not"
+            f" the scheduled {level:g} V (deck and schedule disagree)")
+    drive = fundamental(time, data["rfin_src"], start, periods)
+    if abs(drive) < 1e-3:
+        raise MeasurementError(f"no drive at rfin_src in the window at {start * 1e9:.3f} ns")
+    return drive, fundamental(time, data["rfout"], start, periods)
+
+
 def data_path(explicit, file_name):
     """The --data path, else the bench's file in $SIGNOFF_DIR."""
     if explicit:
@@ -267,6 +291,8 @@ def run_post(script, file_name, columns, measure, arguments):
     cannot be read or measured.
     """
     try:
+        if arguments.expect_amp_1v8 <= 0:
+            raise MeasurementError("--expect-amp-1v8 must be positive")
         data = read_wrdata(data_path(arguments.data, file_name), columns)
         figures, notes = measure(data, arguments)
         lines = [figure_line(name, value) for name, value in figures.items()]

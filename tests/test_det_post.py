@@ -1,14 +1,11 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-TRACK = ROOT / "benches" / "det_track_post.py"
-START = ROOT / "benches" / "det_start_post.py"
+from postrun import run_post, write_record
+
+TRACK = "det_track_post.py"
+START = "det_start_post.py"
 
 F0 = 2.44e9
 OMEGA = 2 * math.pi * F0
@@ -20,24 +17,6 @@ def grid(stop):
     steps = (0.6 + 0.8 * generator.random(int(stop * F0 * 30))) / (25 * F0)
     time = np.concatenate([[0.0], np.cumsum(steps)])
     return np.append(time[time < stop], stop)
-
-
-def write(path, time, columns):
-    names = list(columns)
-    table = np.column_stack([time] + [columns[name] for name in names])
-    np.savetxt(path, table, fmt="% .7e", header=" ".join(["time"] + names), comments="")
-    return path
-
-
-def run(script, path):
-    result = subprocess.run([sys.executable, str(script), "--data", str(path)],
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
 
 
 # DET_TRACK
@@ -61,11 +40,11 @@ def write_track(path, phases=(-90.0, -85.0), readings=(80.0, 86.0), detector_pha
         "hold": np.zeros_like(time),
         "g1": VDD / 2 * (1 + np.sin(OMEGA * time + gate)),
     }
-    return write(path, time, columns)
+    return write_record(path, time, columns)
 
 
 def test_tracking_error_known_answer(tmp_path):
-    result, figures = run(TRACK, write_track(tmp_path / "det_track.dat"))
+    result, figures = run_post(TRACK, write_track(tmp_path / "det_track.dat"))
     assert result.returncode == 0, result.stderr
     assert figures["phase_change_deg"] == pytest.approx(5.0, abs=0.2)
     assert figures["track_err_deg"] == pytest.approx(1.0, abs=0.2)
@@ -75,32 +54,32 @@ def test_tracking_error_known_answer(tmp_path):
 def test_tracking_follows_the_side_of_the_fold(tmp_path):
     # with RFOUT lagging the gate, the reading falls as the output phase rises
     path = write_track(tmp_path / "det_track.dat", readings=(86.0, 80.0), detector_phase=-90.0)
-    _, figures = run(TRACK, path)
+    _, figures = run_post(TRACK, path)
     assert figures["track_err_deg"] == pytest.approx(1.0, abs=0.2)
-    _, figures = run(TRACK, write_track(tmp_path / "wrong_side.dat", detector_phase=-90.0))
+    _, figures = run_post(TRACK, write_track(tmp_path / "wrong_side.dat", detector_phase=-90.0))
     assert figures["track_err_deg"] == pytest.approx(11.0, abs=0.2)
 
 
 @pytest.mark.parametrize("ripples", [(0.05, 0.02), (0.02, 0.05)])
 def test_ripple_worst_in_either_order(tmp_path, ripples):
-    _, figures = run(TRACK, write_track(tmp_path / "det_track.dat", ripples=ripples))
+    _, figures = run_post(TRACK, write_track(tmp_path / "det_track.dat", ripples=ripples))
     assert figures["ripple_deg"] == pytest.approx(0.05, abs=0.005)
 
 
 def test_dead_pa_prints_no_tracking_error(tmp_path):
-    result, figures = run(TRACK, write_track(tmp_path / "det_track.dat", gain_db=-4.0))
+    result, figures = run_post(TRACK, write_track(tmp_path / "det_track.dat", gain_db=-4.0))
     assert result.returncode == 0
     assert "track_err_deg" not in figures
     assert "note:" in result.stdout
 
 
 def test_track_missing_and_garbled_input_fail(tmp_path):
-    result, _ = run(TRACK, tmp_path / "absent.dat")
+    result, _ = run_post(TRACK, tmp_path / "absent.dat")
     assert result.returncode != 0 and "cannot read" in result.stderr
     path = write_track(tmp_path / "det_track.dat")
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 2)[0]]) + "\n")
-    result, figures = run(TRACK, path)
+    result, figures = run_post(TRACK, path)
     assert result.returncode != 0 and "truncated" in result.stderr
     assert not figures
 
@@ -120,34 +99,34 @@ def write_start(path, tau=8e-9, final_deg=90.0, gain_db=0.0, enable=20.2e-9):
         # RFOUT leads the gate by 90 deg, which a working detector reads
         "g1": VDD / 2 * (1 + np.sin(OMEGA * time - math.pi / 2)),
     }
-    return write(path, time, columns)
+    return write_record(path, time, columns)
 
 
 def test_startup_known_answer(tmp_path):
-    result, figures = run(START, write_start(tmp_path / "det_start.dat"))
+    result, figures = run_post(START, write_start(tmp_path / "det_start.dat"))
     assert result.returncode == 0, result.stderr
     # 90 deg x exp(-t / 8 ns) falls below 0.5 deg after 8 ns x ln(180)
     assert figures["startup_ns"] == pytest.approx(8.0 * math.log(180.0), abs=0.3)
 
 
 def test_startup_still_moving_prints_nothing(tmp_path):
-    result, figures = run(START, write_start(tmp_path / "det_start.dat", tau=60e-9))
+    result, figures = run_post(START, write_start(tmp_path / "det_start.dat", tau=60e-9))
     assert "startup_ns" not in figures
     assert "still moving" in result.stdout
 
 
 def test_startup_of_a_dead_detector_prints_nothing(tmp_path):
-    result, figures = run(START, write_start(tmp_path / "det_start.dat", final_deg=5.0))
+    result, figures = run_post(START, write_start(tmp_path / "det_start.dat", final_deg=5.0))
     assert "startup_ns" not in figures
     assert "M1-gate-to-RFOUT" in result.stdout
 
 
 def test_startup_dead_pa_prints_nothing(tmp_path):
-    _, figures = run(START, write_start(tmp_path / "det_start.dat", gain_db=-4.0))
+    _, figures = run_post(START, write_start(tmp_path / "det_start.dat", gain_db=-4.0))
     assert "startup_ns" not in figures
 
 
 def test_startup_without_enable_fails(tmp_path):
-    result, _ = run(START, write_start(tmp_path / "det_start.dat", enable=300e-9))
+    result, _ = run_post(START, write_start(tmp_path / "det_start.dat", enable=300e-9))
     assert result.returncode != 0
     assert "det_en does not rise" in result.stderr

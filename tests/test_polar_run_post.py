@@ -1,13 +1,10 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "polar_run_post.py"
+from postrun import run_post, write_record
+
+SCRIPT = "polar_run_post.py"
 
 F0 = 2.44e9
 OMEGA = 2 * math.pi * F0
@@ -15,7 +12,6 @@ VDD = 1.8
 EXPECT_1V8 = 1.0
 STEP = 210e-9
 HOLD_TIME = 670e-9
-COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "en", "det_en", "hold", "route", "g1"]
 
 
 # SYNTHETIC RUN
@@ -69,26 +65,12 @@ def write_run(path, offsets=(0, -2, -2, -5, -5), tau=4e-9, gain_db=0.0,
         "route": np.where(time > 350e-9, VDD, 0.0),
         "g1": VDD / 2 * (1 + np.cos(OMEGA * time + gate)),
     }
-    table = np.column_stack([time] + [columns[name] for name in COLUMNS])
-    header = " ".join(["time"] + COLUMNS)
-    np.savetxt(path, table, fmt="% .7e", header=header, comments="")
-    return path
-
-
-def run(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--data", str(path)],
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return write_record(path, time, columns)
 
 
 @pytest.fixture(scope="module")
 def nominal(tmp_path_factory):
-    return run(write_run(tmp_path_factory.mktemp("run") / "polar_run.dat"))
+    return run_post(SCRIPT, write_run(tmp_path_factory.mktemp("run") / "polar_run.dat"))
 
 
 # KNOWN ANSWERS
@@ -117,14 +99,14 @@ def test_test_read(nominal):
 
 @pytest.mark.parametrize("offsets", [(-10, -2, -2, -5, -5), (-2, -2, -2, -5, -10)])
 def test_worst_window_in_either_order(tmp_path, offsets):
-    _, figures = run(write_run(tmp_path / "polar_run.dat", offsets=offsets))
+    _, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", offsets=offsets))
     assert figures["pm_err_deg"] == pytest.approx(8.0, abs=0.3)
 
 
 # NOTHING PRINTED FOR A FAILED RUN
 
 def test_dead_pa_prints_no_error(tmp_path):
-    result, figures = run(write_run(tmp_path / "polar_run.dat", gain_db=-4.0))
+    result, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", gain_db=-4.0))
     assert result.returncode == 0
     assert "pm_err_deg" not in figures
     assert "settle_ns" not in figures
@@ -132,13 +114,13 @@ def test_dead_pa_prints_no_error(tmp_path):
 
 
 def test_reading_far_from_phase_prints_no_error(tmp_path):
-    result, figures = run(write_run(tmp_path / "polar_run.dat", reading_deg=30.0))
+    result, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", reading_deg=30.0))
     assert "pm_err_deg" not in figures
     assert "M1-gate-to-RFOUT" in result.stdout
 
 
 def test_reading_that_moves_after_hold_prints_no_error(tmp_path):
-    result, figures = run(write_run(tmp_path / "polar_run.dat", drift_deg=1.0))
+    result, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", drift_deg=1.0))
     assert figures["test_hold_drift_deg"] == pytest.approx(1.0, abs=0.01)
     assert "pm_err_deg" not in figures
 
@@ -146,7 +128,7 @@ def test_reading_that_moves_after_hold_prints_no_error(tmp_path):
 # BAD INPUT
 
 def test_missing_file_fails(tmp_path):
-    result, _ = run(tmp_path / "absent.dat")
+    result, _ = run_post(SCRIPT, tmp_path / "absent.dat")
     assert result.returncode != 0
     assert "cannot read" in result.stderr
 
@@ -156,7 +138,7 @@ def test_garbled_file_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[5000] = lines[5000].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    result, figures = run(path)
+    result, figures = run_post(SCRIPT, path)
     assert result.returncode != 0
     assert "not a number" in result.stderr
     assert not figures
