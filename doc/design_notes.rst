@@ -66,3 +66,28 @@ highest node X while M1's gate was above half swing. That instant fell on the ga
 falling edge, where X is already rising, and read M2 as saturated (VGS 1.11 V,
 VDS 1.55 V). The search now takes the top tenth of the gate swing, where M1 is fully
 on, and reads VGS 2.58 V and VDS 0.22 V.
+
+Test-mode detector
+------------------
+
+The first-cut detector reads the phase but misses its tracking figure by far
+(27.6 to 34.4 deg at tt over ten mismatch samples, against 3 deg). Runs of the
+blocks on their own and in the whole macro show three causes:
+
+- The signal limiter switches later on the slower input slope of a small output.
+  Its delay moves by about 8 deg between the 0.30 V and 1.1 V peak outputs, while
+  the reference limiter sees the same square wave at every envelope.
+- The XOR loses pulses narrower than about 70 to 90 ps, and its slope near 90 deg is
+  1.5 to 2.5 instead of 1. At ss_hot it reads about 2 deg for a 72 deg input.
+- At ss_cold and a 0.5 V envelope the self-biased input stage sits near threshold
+  (Vtn + |Vtp| is about 1.66 V against 1.62 V), and neither limiter switches.
+
+A replica reference was tried in a scratch copy: a res_high_po pull-up from VENV and
+a small switch gated by the final driver's input, so that the reference limiter sees
+an envelope-scaled signal like RFOUT. It cancels the limiter's amplitude effect at tt
+(0.68 deg), but it fails at every other corner (3.9 to 6.8 deg, the XOR dead at both
+ss corners), fails two of five mismatch samples at tt (3.8 and 3.9 deg), and draws
+about 7 mA from VENV in test mode. It was not adopted. The detector needs an XOR that
+keeps 40 ps pulses at ss_hot without loading the limiters, and a limiter input stage
+that switches at 1.62 V and -20 C. Until then the tracking, start-up and corner rows
+of the detector stay open.

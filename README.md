@@ -43,7 +43,7 @@ extracted yet, and no figure comes from the model.
 | Polar run phase error, typical | <= 10 deg | 6.4 deg (tt) | schematic | met |
 | Polar run phase error, corners | <= 10 deg | no value at ss_hot, ss_cold | schematic | open |
 | Detector tracking, mismatch | <= 3 deg | 87 deg (ss_cold) | schematic | open |
-| Detector start-up | <= 200 ns | 174 ns (ss_cold) | schematic | met |
+| Detector start-up | <= 200 ns | no value: reading 33 deg off at tt | schematic | open |
 | Envelope step settling (stretch) | <= 20 ns | 2.0 ns (tt) | schematic | met |
 | Conventional cascode spread (recorded) | none | 19.5 deg at tt | schematic | recorded |
 
