@@ -43,11 +43,11 @@ extracted yet, and no figure comes from the model.
 | Polar run phase error, typical | <= 10 deg | 6.4 deg (tt) | schematic | met |
 | Polar run phase error, corners | <= 10 deg | no value at ss_hot, ss_cold | schematic | open |
 | Detector tracking, mismatch | <= 3 deg | 87 deg (ss_cold) | schematic | open |
-| Detector start-up | <= 200 ns | no value: reading 33 deg off at tt | schematic | open |
+| Detector start-up | <= 200 ns | 174 ns (ss_cold); no value at tt and ss_hot, where the reading is 33 and 73 deg off | schematic | open |
 | Envelope step settling (stretch) | <= 20 ns | 2.0 ns (tt) | schematic | met |
-| Conventional cascode spread (recorded) | none | 19.5 deg at tt | schematic | recorded |
+| Conventional cascode spread (recorded) | none | 16.4 to 20.1 deg, 19.6 at tt | schematic | recorded |
 
-The conventional cascode (VG2 forced to 1.5 V) spreads by 19.5 deg at tt, against 6.3 deg
+The conventional cascode (VG2 forced to 1.5 V) spreads by 19.6 deg at tt, against 6.3 deg
 with M2 in triode. The rows of the model and of the sequencer's own benches and flow are
 not built yet. Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints after the verdict.
@@ -73,8 +73,8 @@ make test     # what CI runs: the co-simulation build, the sequencer's Icarus be
 The sign-off is the machine's `signoff` command, a tool the project needs but does not
 contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While open
 rows stand in `signoff/pending` it ends with SIGNOFF FAIL or SIGNOFF OPEN, and no
-release is cut. The whole run took 6 min 10 s of wall time on 8 cores, and `.ci/run`
-prints its own wall time at the end.
+release is cut. `.ci/run` took 314 s of wall time on 8 cores, the sign-off 296 s of it,
+and it prints its own wall time at the end.
 
 Other tools used as installed on the machine: ngspice 45 with d_cosim and Icarus
 Verilog (the sequencer runs inside the transistor benches), the SKY130 kit under
