@@ -92,3 +92,11 @@ about 7 mA from VENV in test mode. It was not adopted. The detector needs an XOR
 keeps 40 ps pulses at ss_hot without loading the limiters, and a limiter input stage
 that switches at 1.62 V and -20 C. Until then the tracking, start-up and corner rows
 of the detector stay open.
+
+VG2 decoupling short of its value
+---------------------------------
+
+The VG2 node was meant to carry 50 pF. An AC run of the two thick-oxide MOS
+capacitors gave 11.6 pF, not the 25 pF assumed, so the node had 37 pF and 33 mV of
+carrier ripple at tt. Four MOS capacitors (23 pF) and two 82 um MIMs (27 pF) now give
+50 pF.

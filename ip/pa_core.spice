@@ -18,11 +18,13 @@ xrtop vddh vg2 vss sky130_fd_pr__res_high_po w=1 l=90
 xrep vg2 vg2 tap vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrbot tap vss vss sky130_fd_pr__res_high_po w=1 l=210
 
-* VG2 decoupling, 25 pF MIM and about 25 pF thick-oxide MOS
-xcdm1 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xcdm2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* VG2 decoupling, 27 pF MIM and 23 pF thick-oxide MOS
+xcdm1 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=82 l=82
+xcdm2 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=82 l=82
 xcdn1 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
 xcdn2 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
+xcdn3 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
+xcdn4 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
 
 * estimated wire load
 cwg g1 vss 30f
