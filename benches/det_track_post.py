@@ -33,15 +33,17 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
     if abs(gate) < 1e-3:
         raise MeasurementError(f"no drive at M1's gate in the window ending at {phase_end:g} ns")
 
+    reading = rfmeas.reading_deg(time, data["test"], data["vdd"], window_start(read_end),
+                                 WINDOW_PERIODS)
     return {
         "level": level,
         "phase": rfmeas.phase_deg(output, drive),
         "detector_phase": rfmeas.phase_deg(output, gate),
-        "reading": rfmeas.reading_deg(time, data["test"], data["vdd"],
-                                      window_start(read_end), WINDOW_PERIODS),
+        "reading": reading,
         "ripple": rfmeas.window_peak_to_peak(time, data["test"], start, WINDOW_PERIODS)
                   * 180.0 / rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS),
-        "note": rfmeas.amplitude_gate(abs(output), expect_amp_1v8 * level / 1.8),
+        "note": (rfmeas.amplitude_gate(abs(output), expect_amp_1v8 * level / 1.8)
+                 or rfmeas.reading_mismatch(reading, output, gate)),
     }
 
 

@@ -44,14 +44,15 @@ case in this project, or says plainly what is still open.
      - XOR ripple with one 5 to 10 ns pole, frozen by hold, exceeds its share.
      - serious
      - Two RC sections in det_filter.
-     - det_track prints ``ripple_deg`` before hold (0.24 to 0.30 deg pk-pk at tt,
+     - det_track prints ``ripple_deg`` before hold (0.26 to 0.30 deg pk-pk at tt,
        over its 0.1 deg share; open, listed in the pending file with the detector).
    * - 5
      - Unmatched inverter delays move the XOR operating point past its fold over
        the corners.
      - serious
      - The reference passes through a second det_limiter on M1's gate.
-     - det_track prints ``xor_phase_deg`` at every corner (87 to 96 deg at tt).
+     - det_track prints ``xor_phase_deg`` at every corner (89 to 96 deg at tt, 6 to 12 deg at
+       ss_hot, where the XOR stops toggling; open with the detector).
    * - 6
      - With EN never asserted, RFOUT leakage follows RFIN, and a phase figure could
        pass with the PA off.
@@ -72,7 +73,7 @@ case in this project, or says plainly what is still open.
        8 dBm at ss_hot for R_drain = 250 ohm.
      - serious
      - R_drain 150 ohm; typical targets restated.
-     - pa_sweep at every corner on the schematic (8.07 dBm at ss_hot). The run on
+     - pa_sweep at every corner on the schematic (8.02 dBm at ss_hot). The run on
        the extracted core is open until the core is drawn.
    * - 9
      - A drive feedthrough of 10 % of the 0.5 V output gives 4 to 6 deg of spread.
@@ -97,7 +98,8 @@ case in this project, or says plainly what is still open.
      - VG2 ripple from M2's gate-drain and channel charge with 20 pF decoupling.
      - minor
      - 50 pF of MIM and thick-oxide MOS decoupling.
-     - pa_sweep prints ``vg2_ripple_mv`` at 1.8 V (33 mV at tt).
+     - pa_sweep prints ``vg2_ripple_mv`` at 1.8 V (24 mV at tt with
+       50 pF).
    * - 13
      - Node X's charge is a fixed loss, so efficiency at 0.5 V is lower than
        estimated.
@@ -111,8 +113,8 @@ case in this project, or says plainly what is still open.
      - It held: the first network moved 21 deg at tt. The shunt capacitance was
        doubled to put the drain on the flat, capacitive side, VG2 raised to 2.65 V,
        and the resonator Q lowered (design notes).
-     - pa_sweep phase_spread at every corner (6.3 deg at tt on the schematic);
-       the conventional bench records 19.5 deg for comparison.
+     - pa_sweep phase_spread at every corner (6.4 deg at tt, 8.0 deg at ss_hot on
+       the schematic); the conventional bench records 19.6 deg at tt for comparison.
    * - S2
      - The held reading drains through a tester's input resistance before it can be
        measured.

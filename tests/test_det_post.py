@@ -66,6 +66,14 @@ def test_ripple_worst_in_either_order(tmp_path, ripples):
     assert figures["ripple_deg"] == pytest.approx(0.05, abs=0.005)
 
 
+def test_dead_detector_prints_no_tracking_error(tmp_path):
+    # readings near zero while RFOUT leads the gate by 90 deg: the XOR is not toggling
+    path = write_track(tmp_path / "det_track.dat", readings=(2.0, 7.0))
+    result, figures = run_post(TRACK, path)
+    assert "track_err_deg" not in figures
+    assert "M1-gate-to-RFOUT" in result.stdout
+
+
 def test_dead_pa_prints_no_tracking_error(tmp_path):
     result, figures = run_post(TRACK, write_track(tmp_path / "det_track.dat", gain_db=-4.0))
     assert result.returncode == 0

@@ -34,20 +34,20 @@ extracted yet, and no figure comes from the model.
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
 | Output power at 1.8 V | >= 8 dBm, extracted | 8.02 dBm (ss_hot) | schematic | met on the schematic only |
-| Drain efficiency at 1.8 V | >= 30 %, extracted | 32.1 % (ss_hot) | schematic | met on the schematic only |
+| Drain efficiency at 1.8 V | >= 30 %, extracted | 32.2 % (ss_hot) | schematic | met on the schematic only |
 | Drain efficiency at 0.5 V | >= 12 % | 16.1 % (tt) | schematic | met |
-| Phase spread 0.5 to 1.8 V | <= 10 deg | 7.9 deg (ss_hot) | schematic | met |
-| Amplitude error | <= 1.5 dB | 1.17 dB (ff_cold) | schematic | met |
-| M2 gate-drain peak | <= 5.5 V | 1.56 V (ff_cold) | schematic | met |
+| Phase spread 0.5 to 1.8 V | <= 10 deg | 8.0 deg (ss_hot) | schematic | met |
+| Amplitude error | <= 1.5 dB | 1.18 dB (ff_cold) | schematic | met |
+| M2 gate-drain peak | <= 5.5 V | 1.58 V (ff_cold) | schematic | met |
 | Total power at 1.8 V, detector off | <= 60 mW at tt | 34.6 mW (tt) | schematic | met |
 | Polar run phase error, typical | <= 10 deg | 6.4 deg (tt) | schematic | met |
 | Polar run phase error, corners | <= 10 deg | no value at ss_hot, ss_cold | schematic | open |
-| Detector tracking, mismatch | <= 3 deg | 87 deg (ss_cold) | schematic | open |
+| Detector tracking, mismatch | <= 3 deg | 88 deg (ss_cold) | schematic | open |
 | Detector start-up | <= 200 ns | 174 ns (ss_cold); no value at tt and ss_hot, where the reading is 33 and 73 deg off | schematic | open |
 | Envelope step settling (stretch) | <= 20 ns | 2.0 ns (tt) | schematic | met |
-| Conventional cascode spread (recorded) | none | 16.4 to 20.1 deg, 19.6 at tt | schematic | recorded |
+| Conventional cascode spread (recorded) | none | 16.5 to 20.2 deg, 19.6 at tt | schematic | recorded |
 
-The conventional cascode (VG2 forced to 1.5 V) spreads by 19.6 deg at tt, against 6.3 deg
+The conventional cascode (VG2 forced to 1.5 V) spreads by 19.6 deg at tt, against 6.4 deg
 with M2 in triode. The rows of the model and of the sequencer's own benches and flow are
 not built yet. Every open item, with its reason and best figure, is listed in
 `signoff/pending`, which CI prints after the verdict.
@@ -59,7 +59,7 @@ The plot is made by `doc/plot_sweep.py` from the pa_sweep post logs of the same 
 schematic.
 
 Diagnostics of the typical sweep (pa_sweep at tt, schematic): M2 at the switch current
-peak has VGS 2.58 V and VDS 0.22 V (triode), VG2 ripple is 33 mV, and the feedthrough at
+peak has VGS 2.58 V and VDS 0.22 V (triode), VG2 ripple is 24 mV, and the feedthrough at
 VENV = 0 is -20.6 dB of the 0.5 V output, short of its -35 dB budget.
 
 ## Use
@@ -73,7 +73,7 @@ make test     # what CI runs: the co-simulation build, the sequencer's Icarus be
 The sign-off is the machine's `signoff` command, a tool the project needs but does not
 contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While open
 rows stand in `signoff/pending` it ends with SIGNOFF FAIL or SIGNOFF OPEN, and no
-release is cut. `.ci/run` took 314 s of wall time on 8 cores, the sign-off 296 s of it,
+release is cut. `.ci/run` took 341 s of wall time on 8 cores, the sign-off's spec check 323 s of it,
 and it prints its own wall time at the end.
 
 Other tools used as installed on the machine: ngspice 45 with d_cosim and Icarus
