@@ -40,7 +40,8 @@ phase is flat, and to hold M2 in triode with more overdrive:
 - VG2 raised from 2.5 to 2.65 V
 - series resonator at a loaded Q of 0.8, to win back part of the efficiency
 
-The spread is now 6.2 deg with 34.9 % drain efficiency at 1.8 V. The price is about
+The spread is now 6.4 deg at tt (8.0 deg at ss_hot) with 34.9 % drain efficiency at
+1.8 V. The price is about
 5 points of efficiency at 1.8 V against the first network.
 
 Phase steps of the drive source
@@ -71,7 +72,7 @@ Test-mode detector
 ------------------
 
 The first-cut detector reads the phase but misses its tracking figure by far
-(27.6 to 34.4 deg at tt over ten mismatch samples, against 3 deg). Runs of the
+(29.4 to 35.7 deg at tt over ten mismatch samples, against 3 deg). Runs of the
 blocks on their own and in the whole macro show three causes:
 
 - The signal limiter switches later on the slower input slope of a small output.
@@ -99,4 +100,4 @@ VG2 decoupling short of its value
 The VG2 node was meant to carry 50 pF. An AC run of the two thick-oxide MOS
 capacitors gave 11.6 pF, not the 25 pF assumed, so the node had 37 pF and 33 mV of
 carrier ripple at tt. Four MOS capacitors (23 pF) and two 82 um MIMs (27 pF) now give
-50 pF.
+50 pF, and the ripple is 24 mV.
