@@ -73,7 +73,7 @@ make test     # what CI runs: the co-simulation build, the sequencer's Icarus be
 The sign-off is the machine's `signoff` command, a tool the project needs but does not
 contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While open
 rows stand in `signoff/pending` it ends with SIGNOFF FAIL or SIGNOFF OPEN, and no
-release is cut. `.ci/run` took 341 s of wall time on 8 cores, the sign-off's spec check 323 s of it,
+release is cut. `.ci/run` took 319 s of wall time on 8 cores, the sign-off's spec check 296 s of it,
 and it prints its own wall time at the end.
 
 Other tools used as installed on the machine: ngspice 45 with d_cosim and Icarus
