@@ -42,7 +42,7 @@ extracted yet, and no figure comes from the model.
 | Total power at 1.8 V, detector off | <= 60 mW at tt | 34.6 mW (tt) | schematic | met |
 | Polar run phase error, typical | <= 10 deg | 6.4 deg (tt) | schematic | met |
 | Polar run phase error, corners | <= 10 deg | no value at ss_hot, ss_cold | schematic | open |
-| Detector tracking, mismatch | <= 3 deg | 88 deg (ss_cold) | schematic | open |
+| Detector tracking, mismatch | <= 3 deg | 19.0 to 22.9 deg at ff_cold; no value at tt, ss_hot, ss_cold, where the reading is more than 20 deg from the phase it reads | schematic | open |
 | Detector start-up | <= 200 ns | 174 ns (ss_cold); no value at tt and ss_hot, where the reading is 33 and 73 deg off | schematic | open |
 | Envelope step settling (stretch) | <= 20 ns | 2.0 ns (tt) | schematic | met |
 | Conventional cascode spread (recorded) | none | 16.5 to 20.2 deg, 19.6 at tt | schematic | recorded |
