@@ -31,7 +31,7 @@ def enable_time(time, det_en, vdd):
 
 def measure(data, arguments):
     time = data["time"]
-    start = FINAL_END_NS * 1e-9 - WINDOW_PERIODS / rfmeas.F0
+    start = rfmeas.window_ending(FINAL_END_NS, WINDOW_PERIODS)
     vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
     output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
     gate = rfmeas.fundamental(time, data["g1"], start, WINDOW_PERIODS)
@@ -45,7 +45,8 @@ def measure(data, arguments):
 
     figures = {"final_reading_deg": final}
     notes = []
-    note = rfmeas.amplitude_gate(abs(output), arguments.expect_amp_1v8 * ENVELOPE / 1.8)
+    note = rfmeas.amplitude_gate(
+        abs(output), rfmeas.expected_amplitude(arguments.expect_amp_1v8, ENVELOPE))
     if note:
         notes.append(f"final window: {note}")
     # A detector that never toggles also settles, so its final reading must be real.

@@ -21,7 +21,7 @@ def parse_arguments(argv):
 
 
 def window_start(end_ns):
-    return end_ns * 1e-9 - WINDOW_PERIODS / rfmeas.F0
+    return rfmeas.window_ending(end_ns, WINDOW_PERIODS)
 
 
 def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
@@ -42,7 +42,8 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
         "reading": reading,
         "ripple": rfmeas.window_peak_to_peak(time, data["test"], start, WINDOW_PERIODS)
                   * 180.0 / rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS),
-        "note": (rfmeas.amplitude_gate(abs(output), expect_amp_1v8 * level / 1.8)
+        "note": (rfmeas.amplitude_gate(
+                     abs(output), rfmeas.expected_amplitude(expect_amp_1v8, level))
                  or rfmeas.reading_mismatch(reading, output, gate)),
     }
 

@@ -66,7 +66,7 @@ def measure_window(data, level, start, arguments):
     if level == 0:
         window["note"] = None
         return window
-    expected = arguments.expect_amp_1v8 * level / REFERENCE_LEVEL
+    expected = rfmeas.expected_amplitude(arguments.expect_amp_1v8, level)
     window["note"] = rfmeas.amplitude_gate(abs(output), expected)
 
     pout = rfmeas.sine_power(abs(output))

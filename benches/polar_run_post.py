@@ -32,7 +32,7 @@ def parse_arguments(argv):
 
 
 def window_start(end_ns):
-    return end_ns * 1e-9 - WINDOW_PERIODS / rfmeas.F0
+    return rfmeas.window_ending(end_ns, WINDOW_PERIODS)
 
 
 # PHASE AND ENVELOPE STEPS
@@ -40,7 +40,7 @@ def window_start(end_ns):
 def measure_phase_window(data, end_ns, level, expect_amp_1v8):
     reference, output = rfmeas.drive_and_output(data, level, window_start(end_ns),
                                                 WINDOW_PERIODS, VENV_TOLERANCE_MV)
-    expected = expect_amp_1v8 * level / 1.8
+    expected = rfmeas.expected_amplitude(expect_amp_1v8, level)
     return {
         "end": end_ns,
         "level": level,
@@ -91,10 +91,11 @@ def measure_test_read(data):
     if abs(gate) < 1e-3:
         raise MeasurementError("no drive at M1's gate before hold")
 
+    held = reading_deg(data, before)
     result = {
         "test_phase_deg": abs(rfmeas.phase_deg(output, gate)),
-        "test_reading_deg": reading_deg(data, before),
-        "test_hold_drift_deg": reading_deg(data, after) - reading_deg(data, before),
+        "test_reading_deg": held,
+        "test_hold_drift_deg": reading_deg(data, after) - held,
     }
     notes = []
     if hold_before > 0.5 * vdd or hold_after < 0.5 * vdd:

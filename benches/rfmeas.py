@@ -109,6 +109,11 @@ def window_stop(time, start, periods, f0=F0):
     return stop
 
 
+def window_ending(end_ns, periods, f0=F0):
+    """Start time of the window of whole periods that ends at end_ns."""
+    return end_ns * 1e-9 - periods / f0
+
+
 def window_grid(time, start, periods, f0=F0):
     window_stop(time, start, periods, f0)
     count = int(round(periods * POINTS_PER_PERIOD))
@@ -213,6 +218,11 @@ def reading_mismatch(reading, output, gate, tolerance_deg=READING_TOLERANCE_DEG)
 
 
 # AMPLITUDE GATE
+
+def expected_amplitude(expect_amp_1v8, level):
+    """RFOUT peak amplitude expected at an envelope level, scaled from 1.8 V."""
+    return expect_amp_1v8 * level / 1.8
+
 
 def amplitude_gate(amplitude, expected, limit_db=GATE_DB):
     """Why the window must not be measured, or None when the PA runs as expected."""
