@@ -9,7 +9,7 @@ CONFIG := signoff/polar_pa.toml
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
 
-.PHONY: sweep cosim test rtl-test unit signoff clean
+.PHONY: sweep cosim test rtl-test unit signoff crossings clean
 
 # Typical envelope sweep of the whole macro, with its table of figures
 sweep: cosim
@@ -37,6 +37,11 @@ unit:
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Corner crossings, outside CI; the verdict is PARTIAL because only the rows are judged
+crossings: cosim
+	$(SIGNOFF) run signoff/crossings.toml --only spec -v > $(BUILD)/crossings.log; \
+	status=$$?; cat $(BUILD)/crossings.log; exit $$status
 
 $(BUILD):
 	mkdir -p $@
