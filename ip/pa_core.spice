@@ -25,9 +25,4 @@ xcdn1 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23
 xcdn2 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
 xcdn3 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
 xcdn4 vss vg2 vss vss sky130_fd_pr__nfet_g5v0d10v5 l=20 w=100 nf=5 ad=17.4 as=23.2 pd=122.04 ps=162.72
-
-* estimated wire load
-cwg g1 vss 30f
-cwx x vss 20f
-cwd drain vss 30f
 .ends pa_core
