@@ -116,7 +116,7 @@ def tap(rect, kind, metal=True):
 
 
 def mos(x0, y0, nf, w, l, kind="n", hv=False, even_up=False, top_level=4,
-        out=0.0, single=False):
+        out=0.0, out_lower=None, single=False):
     """A row of nf vertical gates; stripes alternate between two straps.
 
     Even stripes go to the lower strap unless even_up. The poly gate bus runs under the
@@ -143,7 +143,8 @@ def mos(x0, y0, nf, w, l, kind="n", hv=False, even_up=False, top_level=4,
 
     # STRIPES
     mid = y0 + w / 2
-    lower = box("m2", x0, y0 - out, x0 + width, y0 + w if single else mid - 0.3) if top_level >= 2 else None
+    out_lower = out if out_lower is None else out_lower
+    lower = box("m2", x0, y0 - out_lower, x0 + width, y0 + w if single else mid - 0.3) if top_level >= 2 else None
     upper = None if single or top_level < 2 else box("m2", x0, mid + 0.3, x0 + width, y0 + w + out)
     stripes = []
     for i in range(nf + 1):
@@ -285,7 +286,11 @@ m1_x = 20.0
 m1_y = 20.0
 m1_finger = M1_W / M1_NF
 m1_out = max(0.0, STRAP_WIDTH - m1_finger / 2)
-m1 = mos(m1_x, m1_y, M1_NF, m1_finger, M1_L, out=m1_out)
+m1 = mos(m1_x, m1_y, M1_NF, m1_finger, M1_L, out=m1_out, out_lower=0.0)
+
+# M1 source strap below the row; the taps, the driver and the ground bar join it here
+for metal in ("m2", "m3", "m4"):
+    m1_source = box(metal, m1_x, m1_y - m1_out, m1_x + m1["width"], m1_y)
 m1_tap = tap((m1_x, m1_y - 1.6, m1_x + m1["width"], m1_y - 1.19), "p")
 cuts("via1", *grow(m1_tap, -0.13), 0.15, 0.17)
 
@@ -297,7 +302,7 @@ cuts("via1", g1_x + 0.1, m1["gate"][1] + 0.0, g1_x + 0.9, m1["gate"][3], 0.15, 0
 box("m2", right - 0.5, g1_strap[1], g1_x + 1.0, g1_strap[3])
 
 # driver ground joins M1's source strap on m3
-box("m3", dn["lower"][0], dn["lower"][1], m1["lower"][0] + 1.0, dn["lower"][3])
+box("m3", dn["lower"][0], dn["lower"][1], m1["lower"][0] + 1.0, m1_y - 1.0)
 
 # CASCODE M2 AND REPLICA
 m2_finger = M2_W / M2_NF
@@ -322,11 +327,11 @@ cuts("via1", rep_source[0] + 0.055, rep_source[3] - 2.9, rep_source[2] - 0.055, 
 
 # guard ring of the thick-oxide devices, tied to ground on its left side only
 hv_inner = (m2_x - 1.0, m2["gate"][1] - 1.2, rep_x + rep["width"] + 1.0, m2_y + m2_finger + 1.0)
-hv_outer = ring(hv_inner, metal_sides=[("left", (hv_inner[1], m1["lower"][3]))])
+hv_outer = ring(hv_inner, metal_sides=[("left", (hv_inner[1], m1_y - 1.0))])
 box("hvi", *grow(hv_outer, 0.18))
-left_side = (hv_outer[0], hv_inner[1], hv_inner[0], m1["lower"][3])
+left_side = (hv_outer[0], hv_inner[1], hv_inner[0], m1_y - 1.0)
 cuts("via1", *grow(left_side, -0.13), 0.15, 0.17)
-box("m2", m1["lower"][2] - 1.0, hv_outer[1], hv_inner[0] + 0.2, m1["lower"][3])
+box("m2", m1_source[2] - 1.0, hv_outer[1], hv_inner[0] + 0.2, m1_y - 1.0)
 
 # DIVIDER
 res_x = hv_outer[2] + 6.0
@@ -357,7 +362,7 @@ decap_finger = DECAP_W / DECAP_NF
 row_pitch = max(decap_finger + 3.0, (MIM_L + 6.0) / rows)
 decap_width = DECAP_ROW * DECAP_L + (DECAP_ROW + 1) * SD
 decap_x = vg2_x - 3.0 - decap_width
-decap_top = min(m1["lower"][1], m2["lower"][1], dn_tap[1]) - 12.0
+decap_top = min(m1_source[1], m2["lower"][1], dn_tap[1]) - 12.0
 decaps = []
 for r in range(rows):
     nf = min(DECAP_ROW, decap_fingers - r * DECAP_ROW)
@@ -409,7 +414,7 @@ stack(island, 2, 4)
 box("m4", capms[-1][2] - 1.0, island[1], island[2], island[3])
 
 # ground: M1's strap down to the plate, and rbot's end across on m3
-stack((m1["lower"][0], vss_plate[3] - 2.0, m1["lower"][0] + 8.0, m1["lower"][1]), 2, 2)
+stack((m1_source[0], vss_plate[3] - 2.0, m1_source[0] + 8.0, m1_source[1]), 2, 2)
 box("m3", vss_res[0], vss_res[1], vss_res[2] + 4.0, vss_res[3])
 box("m3", vss_res[2] + 3.0, plate[1] + 2.0, vss_res[2] + 4.0, vss_res[3])
 box("m3", plate[2] - 1.0, plate[1] + 2.0, vss_res[2] + 4.0, plate[1] + 3.0)
@@ -421,7 +426,7 @@ label("m4", "drain", m2["lower"])
 label("m2", "vg2", (vg2_x, vg2_bus[3], vg2_x + 1.0, vg2_spine_top))
 label("m2", "vdd", dp["upper"])
 label("m1", "vddh", vddh_pad)
-label("m4", "vss", m1["lower"])
+label("m4", "vss", m1_source)
 
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pa_core.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
