@@ -1,6 +1,7 @@
 IVERILOG ?= iverilog
 VVP      ?= vvp
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF  ?= signoff
 
 BUILD  := build
@@ -9,13 +10,19 @@ CONFIG := signoff/polar_pa.toml
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
 
-.PHONY: sweep cosim test rtl-test unit signoff clean
+.PHONY: sweep cosim layout test rtl-test unit signoff clean
 
 # Typical envelope sweep of the whole macro, with its table of figures
-sweep: cosim
+sweep: cosim layout
 	$(SIGNOFF) sim $(CONFIG) pa_sweep --corner tt
 
 cosim: $(BUILD)/pa_test_seq.vvp
+
+# The drawn core; sign-off reads this GDS and never builds it.
+layout: $(BUILD)/gds/pa_core.gds
+
+$(BUILD)/gds/pa_core.gds: layout/pa_core.py
+	$(KLAYOUT_PYTHON) layout/pa_core.py $@
 
 test: cosim rtl-test unit signoff
 
@@ -34,7 +41,7 @@ unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Whole sign-off; SIGNOFF FAIL exits non-zero. Open rows are listed after it.
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
