@@ -288,9 +288,12 @@ m1_finger = M1_W / M1_NF
 m1_out = max(0.0, STRAP_WIDTH - m1_finger / 2)
 m1 = mos(m1_x, m1_y, M1_NF, m1_finger, M1_L, out=m1_out, out_lower=0.0)
 
-# M1 source strap below the row; the taps, the driver and the ground bar join it here
+# M1 source strap below the row; the taps, the driver and the ground bar join it here.
+# Its vias stop 0.1 um short of the row to keep via2 and via3 apart from the row's own.
+m1_source_top = m1_y
 for metal in ("m2", "m3", "m4"):
-    m1_source = box(metal, m1_x, m1_y - m1_out, m1_x + m1["width"], m1_y)
+    m1_source = box(metal, m1_x, m1_y - m1_out, m1_x + m1["width"], m1_source_top)
+stack((m1_x, m1_y - m1_out, m1_x + m1["width"], m1_source_top - 0.1), 2, 4)
 m1_tap = tap((m1_x, m1_y - 1.6, m1_x + m1["width"], m1_y - 1.19), "p")
 cuts("via1", *grow(m1_tap, -0.13), 0.15, 0.17)
 
