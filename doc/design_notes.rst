@@ -101,3 +101,86 @@ The VG2 node was meant to carry 50 pF. An AC run of the two thick-oxide MOS
 capacitors gave 11.6 pF, not the 25 pF assumed, so the node had 37 pF and 33 mV of
 carrier ripple at tt. Four MOS capacitors (23 pF) and two 82 um MIMs (27 pF) now give
 50 pF, and the ripple is 24 mV.
+
+Drawn core
+----------
+
+``layout/pa_core.py`` draws the core from layers with klayout.db, and ``make layout``
+writes ``build/gds/pa_core.gds``. Every size is a parameter at the top of the script.
+M1 and M2 are single rows of vertical fingers side by side, with their drain and source
+straps on met2 to met4. M1's drain strap and M2's source strap are one piece (node X).
+The final driver sits left of M1, its g1 strap dropping onto M1's gate bus, and the
+replica sits right of M2 in the same orientation inside M2's guard ring. The divider is
+ten straight 30 um res_high_po segments joined in li. The four MOS capacitors are three
+rows of 20 um fingers with their own guard ring, under the two MIMs.
+
+We sized the switch straps for a 50 mA peak. The technology LEF of the kit's
+high-density library allows 2.8 mA/um on met2 and 6.8 mA/um on met3 and met4 (average
+current, Tj = 90 C). Against the peak, the three layers together need a 3.0 um wide
+strap, and we drew 6.1 um (about 3 um beyond the row, the rest over its half).
+
+Failures met while drawing:
+
+- KLayout flagged licon.2 and the via width rules: the cut arrays rounded each edge to
+  the 5 nm grid on its own, which made 0.175 um cuts 0.165 um apart. The arrays are now
+  laid out in whole nanometres from one snapped corner.
+- via2.1a and via3.1 (non-rectangular cuts): the node X bridge was drawn as a
+  via-stitched stack over the two straps, so two via grids at different offsets
+  overlapped. The bridge is now plain metal on each layer, and the straps' own vias
+  join the layers.
+- Magic's LU.2: the 20 um MOS capacitor rows had taps only in the ring round the
+  array, more than 15 um from the middle of the upper rows. A p+ tap stripe now runs
+  above and below every row (the ring serves below the last).
+- diff/tap.3: the first tap stripe under the last row came 0.225 um from the ring, so
+  it was dropped there.
+- M1's source strap below the row was drawn as three plain metal layers, joined only
+  by the row's own vias. When the planted strap fault cut it, the vss label on met4 was
+  left floating and LVS reported an untied substrate instead of M1's open sources. The
+  strap now carries its own via stack, stopping 0.1 um short of the row's vias.
+
+After these, DRC (KLayout and Magic) and LVS pass. The planted fault
+(``tests/faults/m1_source_strap.patch``) moves the strap's top 0.5 um down on every
+layer, which stays DRC clean and leaves M1's sources on a net of their own.
+
+Wiring capacitance from the extraction, against the estimates that the schematic
+carried before:
+
+========  ================  ==========
+Net       Extracted (fF)    Estimate
+========  ================  ==========
+x         175               20
+drain     95                30
+g1        63                30
+========  ================  ==========
+
+Most of it lies inside the finger rows: the interleaved li and met1 stripes of M1
+(x to vss, 83 fF) and of M2 (drain to x, 67 fF), and li beside the gates (g1). Taking
+met3 and met4 off the straps in a scratch copy removed only 13 fF from node X and
+10 fF from the drain, so we kept them.
+
+Results on the extracted core (``signoff run signoff/pa_core.toml``, core_sweep):
+
+=========  ===========  ==========  ===================
+Corner     de_1v8 (%)   Pout (dBm)  Phase spread (deg)
+=========  ===========  ==========  ===================
+tt         33.8         9.75        4.7
+ss_hot     31.2         7.78        6.9
+ss_cold    34.3         8.94        6.5
+ff_cold    34.8         10.62       5.6
+=========  ===========  ==========  ===================
+
+core_de_1v8 is met at every corner, with 1.2 points of margin at ss_hot. The output
+power at ss_hot is 7.78 dBm, below the macro's 8 dBm row, so pout_1v8 now fails on the
+extracted core at ss_hot. At tt the schematic without wire loads gives 9.96 dBm and
+36.4 %, the extracted core 9.75 dBm and 33.8 % (``signoff sim signoff/polar_pa.toml
+pa_sweep --corner tt``, with and without ``--schematic``). The added gate and drain
+capacitance moves the output phase at 0.5 V from -90.3 to -98.7 deg. A retune of the
+load network can take the drain's extra 65 fF out of the shunt MIM.
+
+The extracted core has 161 devices (one per finger) against 12 instances in the
+schematic, and pa_sweep at tt takes 43 s on it against 14 s on the schematic.
+
+.. image:: pa_core_layout.png
+
+The plot shows the drawn layout (``build/gds/pa_core.gds`` from ``make layout``),
+drawn by ``python3 doc/plot_layout.py build/gds/pa_core.gds doc/pa_core_layout.png``.

@@ -285,7 +285,7 @@ box("m1", spine_x, dp["gate"][1], dp["gate"][2], dp["gate"][3])
 m1_x = 20.0
 m1_y = 20.0
 m1_finger = M1_W / M1_NF
-m1_out = max(0.0, STRAP_WIDTH - m1_finger / 2)
+m1_out = max(0.0, STRAP_WIDTH - (m1_finger / 2 - 0.3))
 m1 = mos(m1_x, m1_y, M1_NF, m1_finger, M1_L, out=m1_out, out_lower=0.0)
 
 # M1 source strap below the row; the taps, the driver and the ground bar join it here.
@@ -309,7 +309,7 @@ box("m3", dn["lower"][0], dn["lower"][1], m1["lower"][0] + 1.0, m1_y - 1.0)
 
 # CASCODE M2 AND REPLICA
 m2_finger = M2_W / M2_NF
-m2_out = max(0.0, STRAP_WIDTH - m2_finger / 2)
+m2_out = max(0.0, STRAP_WIDTH - (m2_finger / 2 - 0.3))
 m2_x = m1_x + m1["width"] + 3.5
 m2_y = m1_y + m1_finger - m2_finger
 m2 = mos(m2_x, m2_y, M2_NF, m2_finger, M2_L, hv=True, even_up=True, out=m2_out)
