@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 # SIZES
-# Kept equal to ip/pa_core.spice; every device below is drawn from these.
+# The sizes of ip/pa_core.spice, from which every device below is drawn.
 DRIVER_L = 0.15
 DRIVER_P_W, DRIVER_P_NF = 100, 20
 DRIVER_N_W, DRIVER_N_NF = 40, 8
@@ -97,27 +97,20 @@ def label(metal, text, rect):
     top.shapes(layout.layer(*LABELS[metal])).insert(db.Text(text, nm(x), nm(y)))
 
 
-def contacts_li(x0, y0, x1, y1):
-    """licon row or column with li over it, 0.08 past the cuts at the ends."""
-    cuts("licon", x0, y0, x1, y1, 0.17, 0.17)
-
-
-def tap(rect, kind, metal=True):
-    """A tap stripe with licon, li and (optionally) mcon and m1 over it."""
+def tap(rect, kind):
+    """A tap stripe with licon, li, mcon and m1 over it."""
     box("tap", *rect)
     box("psdm" if kind == "p" else "nsdm", *grow(rect, 0.125))
-    inner = grow(rect, -0.12)
-    contacts_li(*inner)
+    cuts("licon", *grow(rect, -0.12), 0.17, 0.17)
     box("li", *rect)
-    if metal:
-        cuts("mcon", *grow(rect, -0.12), 0.17, 0.19)
-        box("m1", *rect)
+    cuts("mcon", *grow(rect, -0.12), 0.17, 0.19)
+    box("m1", *rect)
     return rect
 
 
 def mos(x0, y0, nf, w, l, kind="n", hv=False, even_up=False, top_level=4,
         out=0.0, out_lower=None, single=False):
-    """A row of nf vertical gates; stripes alternate between two straps.
+    """A row of nf vertical gates whose stripes alternate between two straps.
 
     Even stripes go to the lower strap unless even_up. The poly gate bus runs under the
     row, contacted to an m1 bus. With single, every stripe goes to one strap over the row.
@@ -136,7 +129,7 @@ def mos(x0, y0, nf, w, l, kind="n", hv=False, even_up=False, top_level=4,
     bx0, bx1 = x0 + SD, x0 + width - SD
     box("poly", bx0, bus_y0, bx1, bus_y1)
     box("npc", bx0, y0 - 0.565, bx1, y0 - 0.195)
-    contacts_li(bx0 + 0.06, y0 - 0.465, bx1 - 0.06, y0 - 0.295)
+    cuts("licon", bx0 + 0.06, y0 - 0.465, bx1 - 0.06, y0 - 0.295, 0.17, 0.17)
     box("li", bx0, y0 - 0.545, bx1, y0 - 0.215)
     cuts("mcon", bx0 + 0.06, y0 - 0.465, bx1 - 0.06, y0 - 0.295, 0.17, 0.19)
     gate = box("m1", bx0, y0 - 0.525, bx1, y0 - 0.235)
@@ -149,7 +142,7 @@ def mos(x0, y0, nf, w, l, kind="n", hv=False, even_up=False, top_level=4,
     stripes = []
     for i in range(nf + 1):
         cx = x0 + i * (SD + l) + SD / 2
-        contacts_li(cx - 0.085, y0 + 0.06, cx + 0.085, y0 + w - 0.06)
+        cuts("licon", cx - 0.085, y0 + 0.06, cx + 0.085, y0 + w - 0.06, 0.17, 0.17)
         box("li", cx - 0.085, y0 - 0.02, cx + 0.085, y0 + w + 0.02)
         cuts("mcon", cx - 0.085, y0 + 0.06, cx + 0.085, y0 + w - 0.06, 0.17, 0.19)
         stripes.append(box("m1", cx - 0.13, y0, cx + 0.13, y0 + w))
@@ -184,7 +177,7 @@ def ring(inner, width=0.41, metal_sides=()):
         short = grow(rect, -0.12)
         if name in ("left", "right"):
             short = (short[0], y0 + 0.12, short[2], y1 - 0.12)
-        contacts_li(*short)
+        cuts("licon", *short, 0.17, 0.17)
     for name, (lo, hi) in metal_sides:
         rect = sides[name]
         if name in ("left", "right"):
@@ -197,7 +190,7 @@ def ring(inner, width=0.41, metal_sides=()):
 
 
 def resistor(x0, y0, length, head=2.1):
-    """One straight res_high_po segment standing on (x0, y0); returns its two heads."""
+    """One straight res_high_po segment standing on (x0, y0), with its two heads in li."""
     box("poly", x0, y0, x0 + RES_W, y0 + length + 2 * head)
     box("polyres", x0, y0 + head, x0 + RES_W, y0 + head + length)
     heads = []
@@ -211,8 +204,9 @@ def resistor(x0, y0, length, head=2.1):
     return heads
 
 
-def divider(x0, y0, pitch=2.0):
+def divider(x0, y0):
     """rtop then rbot as straight segments joined head to head in li."""
+    pitch = RES_W + 1.0
     chains = []
     x = x0
     top_y = None
@@ -234,7 +228,7 @@ def divider(x0, y0, pitch=2.0):
     area = (x0 - 0.2, y0 - 0.2, x - pitch + RES_W + 0.2, top_y + 0.2)
     for layer in ("rpm", "psdm", "npc"):
         box(layer, *area)
-    return chains, area
+    return chains
 
 
 def pad_on_head(head, up, reach, level):
@@ -258,7 +252,7 @@ def mim(x0, y0):
 
 
 # FINAL DRIVER
-# nfet under pfet; their g1 straps face each other and merge
+# nfet below the pfet, with their g1 straps merged between them
 n_finger = DRIVER_N_W / DRIVER_N_NF
 p_finger = DRIVER_P_W / DRIVER_P_NF
 right = 13.0
@@ -269,13 +263,13 @@ pn_y = 20.0 + n_finger + 4.0
 dp = mos(right - drv_p_width, pn_y, DRIVER_P_NF, p_finger, DRIVER_L, kind="p", even_up=True,
          out=2.0, top_level=2)
 g1_strap = box("m2", right - drv_p_width, dn["upper"][1], right, dp["lower"][3])
-nw = box("nwell", right - drv_p_width - 1.0, pn_y - 1.2, right + 1.0, pn_y + p_finger + 2.2)
+box("nwell", right - drv_p_width - 1.0, pn_y - 1.2, right + 1.0, pn_y + p_finger + 2.2)
 vdd_tap = tap((right - drv_p_width, pn_y + p_finger + 1.19, right, pn_y + p_finger + 1.6), "n")
 cuts("via1", *grow(vdd_tap, -0.13), 0.15, 0.17)
 dn_tap = tap((right - drv_n_width, 20.0 - 1.6, right, 20.0 - 1.19), "p")
 cuts("via1", *grow(dn_tap, -0.13), 0.15, 0.17)
 
-# drive input: both gate buses to one m1 spine on the left
+# drive input to both gate buses through one m1 spine
 spine_x = right - drv_p_width - 2.0
 drv_spine = box("m1", spine_x, dn["gate"][1], spine_x + 0.5, dp["gate"][3])
 box("m1", spine_x, dn["gate"][1], dn["gate"][2], dn["gate"][3])
@@ -288,7 +282,7 @@ m1_finger = M1_W / M1_NF
 m1_out = max(0.0, STRAP_WIDTH - (m1_finger / 2 - 0.3))
 m1 = mos(m1_x, m1_y, M1_NF, m1_finger, M1_L, out=m1_out, out_lower=0.0)
 
-# M1 source strap below the row; the taps, the driver and the ground bar join it here.
+# M1 source strap below the row, where the taps, the driver and the ground bar join it.
 # Its vias stop 0.1 um short of the row to keep via2 and via3 apart from the row's own.
 m1_source_top = m1_y
 for metal in ("m2", "m3", "m4"):
@@ -300,7 +294,7 @@ cuts("via1", *grow(m1_tap, -0.13), 0.15, 0.17)
 # g1 from the driver to M1's gate bus
 g1_x = right + 1.5
 box("m1", g1_x, m1["gate"][1], m1["gate"][0], m1["gate"][3])
-g1_drop = box("m2", g1_x, m1["gate"][1] - 0.1, g1_x + 1.0, g1_strap[3])
+box("m2", g1_x, m1["gate"][1] - 0.1, g1_x + 1.0, g1_strap[3])
 cuts("via1", g1_x + 0.1, m1["gate"][1] + 0.0, g1_x + 0.9, m1["gate"][3], 0.15, 0.17)
 box("m2", right - 0.5, g1_strap[1], g1_x + 1.0, g1_strap[3])
 
@@ -320,7 +314,7 @@ rep = mos(rep_x, m2_y, 1, REPLICA_W, REPLICA_L, hv=True, top_level=1)
 for metal in ("m2", "m3", "m4"):
     box(metal, m1["upper"][2] - 1.0, m1["upper"][1], m2["upper"][0] + 1.0, m1["upper"][3])
 
-# replica: drain to the gate bus in m1, source up to a pad
+# replica drain to the gate bus in m1, and its source to a pad
 rep_drain, rep_source = rep["stripes"]
 vg2_bus = box("m1", m2["gate"][0], m2["gate"][1], rep_x + rep["width"] + 4.0, m2["gate"][3])
 box("m1", rep_drain[0], vg2_bus[1], rep_drain[2], rep_drain[3])
@@ -339,7 +333,7 @@ box("m2", m1_source[2] - 1.0, hv_outer[1], hv_inner[0] + 0.2, m1_y - 1.0)
 # DIVIDER
 res_x = hv_outer[2] + 6.0
 res_y = 8.0
-(rtop, rbot), res_area = divider(res_x, res_y)
+rtop, rbot = divider(res_x, res_y)
 vddh_pad = pad_on_head(rtop[0], False, 3.0, 1)
 vg2_res = pad_on_head(rtop[1], True, 3.0, 2)
 tap_res = pad_on_head(rbot[0], False, 6.0, 3)
@@ -352,13 +346,13 @@ stack((vg2_x, vg2_bus[1] - 0.4, vg2_x + 1.0, vg2_bus[3] + 0.4), 1, 2)
 box("m1", vg2_bus[2] - 1.0, vg2_bus[1], vg2_x + 1.0, vg2_bus[3])
 
 # replica source to rbot's lower head on m3
-box("m3", tap_pad[2] - 1.0, tap_pad[1], tap_pad[2], tap_pad[3])
 stack((tap_pad[2] - 1.0, tap_pad[1], tap_pad[2], tap_pad[3]), 2, 3)
 tap_link_y = tap_res[1]
 box("m3", tap_pad[2] - 1.0, tap_link_y, tap_pad[2], tap_pad[3])
 box("m3", tap_pad[2] - 1.0, tap_link_y, tap_res[2], tap_link_y + 1.0)
 
-# DECOUPLING: thick-oxide MOS in rows, the MIMs over them
+# DECOUPLING
+# thick-oxide MOS rows with the MIMs over them
 decap_fingers = DECAP_NF * DECAP_COUNT
 rows = math.ceil(decap_fingers / DECAP_ROW)
 decap_finger = DECAP_W / DECAP_NF
@@ -385,7 +379,6 @@ box("hvi", *grow(decap_outer, 0.18))
 for side in ((decap_inner[0], decap_outer[1], decap_inner[2], decap_inner[1]),
              (decap_inner[0], decap_inner[3], decap_inner[2], decap_outer[3])):
     cuts("via1", *grow(side, -0.13), 0.15, 0.17)
-
 
 # decap gates to a vg2 spine on the right
 vg2_low = min(d["gate"][1] for d in decaps)
@@ -416,7 +409,7 @@ island = (vg2_x, capms[-1][3] - 6.0, vg2_x + 1.0, capms[-1][3] - 3.0)
 stack(island, 2, 4)
 box("m4", capms[-1][2] - 1.0, island[1], island[2], island[3])
 
-# ground: M1's strap down to the plate, and rbot's end across on m3
+# M1's source strap down to the ground plate, and rbot's end across on m3
 stack((m1_source[0], vss_plate[3] - 2.0, m1_source[0] + 8.0, m1_source[1]), 2, 2)
 box("m3", vss_res[0], vss_res[1], vss_res[2] + 4.0, vss_res[3])
 box("m3", vss_res[2] + 3.0, plate[1] + 2.0, vss_res[2] + 4.0, vss_res[3])
