@@ -117,7 +117,7 @@ rows of 20 um fingers with their own guard ring, under the two MIMs.
 We sized the switch straps for a 50 mA peak. The technology LEF of the kit's
 high-density library allows 2.8 mA/um on met2 and 6.8 mA/um on met3 and met4 (average
 current, Tj = 90 C). Against the peak, the three layers together need a 3.0 um wide
-strap, and we drew 6.1 um (about 3 um beyond the row, the rest over its half).
+strap, and we drew 6.1 um, part over the row and the rest beside it.
 
 Failures met while drawing:
 
@@ -170,17 +170,21 @@ ff_cold    34.8         10.62       5.6
 =========  ===========  ==========  ===================
 
 core_de_1v8 is met at every corner, with 1.2 points of margin at ss_hot. The output
-power at ss_hot is 7.78 dBm, below the macro's 8 dBm row, so pout_1v8 now fails on the
-extracted core at ss_hot. At tt the schematic without wire loads gives 9.96 dBm and
-36.4 %, the extracted core 9.75 dBm and 33.8 % (``signoff sim signoff/polar_pa.toml
-pa_sweep --corner tt``, with and without ``--schematic``). The added gate and drain
-capacitance moves the output phase at 0.5 V from -90.3 to -98.7 deg. A retune of the
-load network can take the drain's extra 65 fF out of the shunt MIM.
+power that core_sweep (pa_sweep on the extracted core) prints at ss_hot is 7.78 dBm,
+below the macro's 8 dBm row (pout_1v8). At tt the schematic without wire loads gives
+9.96 dBm and 36.4 %, the extracted core 9.75 dBm and 33.8 % (``signoff sim
+signoff/polar_pa.toml pa_sweep --corner tt``, with and without ``--schematic``). The
+added gate and drain capacitance moves the output phase at 0.5 V from -90.3 to
+-98.7 deg. The drain carries 65 fF more than its estimate, which a retune of the load
+network would take out of the shunt MIM.
 
 The extracted core has 161 devices (one per finger) against 12 instances in the
-schematic, and pa_sweep at tt takes 43 s on it against 14 s on the schematic.
+schematic, so the macro's benches run about three times longer on it. At tt pa_sweep
+takes 43 s against 14 s on the schematic, and one nominal det_track run 80 s against
+25 s.
 
 .. image:: pa_core_layout.png
 
-The plot shows the drawn layout (``build/gds/pa_core.gds`` from ``make layout``),
-drawn by ``python3 doc/plot_layout.py build/gds/pa_core.gds doc/pa_core_layout.png``.
+The plot shows the drawn layout (``build/gds/pa_core.gds`` from ``make layout``), made
+by ``python3 doc/plot_layout.py build/gds/pa_core.gds doc/pa_core_layout.png``. The
+black squares mark the port labels.
