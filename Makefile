@@ -6,6 +6,7 @@ SIGNOFF  ?= signoff
 
 BUILD  := build
 CONFIG := signoff/polar_pa.toml
+CORE_CONFIG := signoff/pa_core.toml
 
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
@@ -40,10 +41,13 @@ rtl-test: $(BUILD)/pa_test_seq_tb.vvp
 unit:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Whole sign-off; SIGNOFF FAIL exits non-zero. Open rows are listed after it.
+# Whole sign-off of the drawn core, then of the macro; SIGNOFF FAIL exits non-zero.
+# Open rows are listed after both.
 signoff: cosim layout
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	$(SIGNOFF) run $(CORE_CONFIG); core=$$?; \
+	$(SIGNOFF) run $(CONFIG); macro=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	test $$core -eq 0 && test $$macro -eq 0
 
 # Corner crossings, outside CI; the verdict is PARTIAL because only the rows are judged
 crossings: cosim layout
