@@ -1,26 +1,31 @@
-* class-E load: DC feed, shunt capacitance, series resonator, L-match to 50 ohm
+* DC feed, shunt capacitance, series coupling and harmonic traps into 50 ohm
 .subckt pa_load drain venv rfout vss
 
-* DC feed at 0.732 R/omega for R = 150 ohm
-xlfeed venv drain ind_q10 l=7.16n
+* DC feed, also the shunt arm of the high-pass match to 100 ohm at the drain. With the
+* coupling capacitor's parallel part it resonates the drain capacitance near f0, which
+* keeps the output phase flat over the envelope.
+xlfeed venv drain ind_q10 l=3.63n
 * envelope bypass at the feed
 xcenv venv vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* Shunt capacitance, 0.4 pF beside the devices. It is about twice the class-E value
-* on purpose, so that the phase sits on the flat, capacitive side and moves little
-* when node X's capacitance drops out of the drain at high envelope.
-* Two MIMs are stacked for the 6.6 V drain swing.
-xcsh1 drain shmid sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
-xcsh2 shmid vss sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
-* 1 Mohm bleeds split the DC across the stack
+* shunt capacitance 0.2 pF, two MIMs stacked for the drain swing
+xcsh1 drain shmid sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcsh2 shmid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 1 Mohm bleeds split the DC across each stack
 xrsh1 drain shmid vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrsh2 shmid vss vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* series resonator at 2.44 GHz, loaded Q 0.8 to keep its loss near 8 %
-xl0 drain s1 ind_q10 l=7.83n
-xc0 s1 node150 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+* Series coupling 2.17 pF, the series arm of the match, stacked for the drain swing.
+* Seen from the drain it is 100 ohm in parallel with 0.79 pF of linear capacitance.
+xcs1 drain smid sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
+xcs2 smid rfout sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
+xrs1 drain smid vss sky130_fd_pr__res_high_po w=0.35 l=1000
+xrs2 smid rfout vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* L-match 50 to 150 ohm, Q 1.41
-xcm node150 vss sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
-xlm node150 rfout ind_q10 l=4.61n
+* Series traps at 2f0 and 3f0, since the high-pass match passes the harmonics. At f0
+* they load RFOUT with about -184j and -245j ohm, which the match absorbs.
+xlt2 rfout trap2 ind_q10 l=4n
+xct2 trap2 vss sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xlt3 rfout trap3 ind_q10 l=2n
+xct3 trap3 vss sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 .ends pa_load
