@@ -9,7 +9,7 @@ LEVELS = "0.0,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8"
 DWELL_NS = 10.0
 START_NS = 0.0
 WINDOW_PERIODS = 12
-EXPECT_AMP_1V8 = 1.0         # V peak at RFOUT, 10 dBm
+EXPECT_AMP_1V8 = 1.15        # V peak at RFOUT, 11.2 dBm
 VENV_TOLERANCE_MV = 30.0
 REFERENCE_LEVEL = 1.8
 LOW_LEVEL = 0.5
@@ -77,6 +77,7 @@ def measure_window(data, level, start, arguments):
     window["pout"] = pout
     window["pdc"] = pdc
     window["vgd_peak"] = rfmeas.window_peak(time, data["drain"] - data["vg2"], start, periods)
+    window["x_peak"] = rfmeas.window_peak(time, data["x"], start, periods)
     return window
 
 
@@ -101,7 +102,35 @@ def reference_diagnostics(data, start, periods):
     x = data["x"][inside][peak]
     figures["m2_vgs_peak_v"] = data["vg2"][inside][peak] - x
     figures["m2_vds_peak_v"] = data["drain"][inside][peak] - x
+
+    figures["turnon_share_pct"] = turn_on_share_pct(data, start, periods)
+    output = rfmeas.fundamental(time, data["rfout"], start, periods)
+    for order in (2, 3):
+        harmonic = rfmeas.fundamental(time, data["rfout"], start, order * periods,
+                                      f0=order * rfmeas.F0)
+        if harmonic == 0:
+            raise MeasurementError(f"no harmonic {order} at rfout in the 1.8 V window")
+        figures[f"h{order}_dbc"] = 20.0 * np.log10(abs(harmonic) / abs(output))
     return figures
+
+
+def turn_on_share_pct(data, start, periods):
+    """Drain voltage where M1's gate rises through half its swing, as a share of the
+    drain peak, averaged over the window."""
+    time = data["time"]
+    inside = rfmeas.window_mask(time, start, periods)
+    instants = time[inside]
+    gate = data["g1"][inside]
+    level = 0.5 * (np.max(gate) + np.min(gate))
+    rising = np.flatnonzero((gate[:-1] < level) & (gate[1:] >= level))
+    if rising.size == 0:
+        raise MeasurementError("g1 does not rise through half its swing in the 1.8 V window")
+    crossings = instants[rising] + (level - gate[rising]) * (
+        instants[rising + 1] - instants[rising]) / (gate[rising + 1] - gate[rising])
+    peak = rfmeas.window_peak(time, data["drain"], start, periods)
+    if peak <= 0:
+        raise MeasurementError(f"drain peak {peak:g} V in the 1.8 V window is not positive")
+    return 100.0 * float(np.mean(np.interp(crossings, time, data["drain"]))) / peak
 
 
 # SWEEP
@@ -141,8 +170,9 @@ def measure(data, arguments):
         figures["amp_err_db"] = max(
             abs(amplitude_error_db(window, top)) for window in active if window is not top)
         figures["vgd_m2_peak_v"] = max(window["vgd_peak"] for window in active)
+        figures["x_peak_v"] = max(window["x_peak"] for window in active)
     else:
-        notes.append("phase_spread_deg, amp_err_db and vgd_m2_peak_v need every window"
+        notes.append("phase_spread_deg, amp_err_db, vgd_m2_peak_v and x_peak_v need every window"
                      f" from {LOW_LEVEL:g} to {REFERENCE_LEVEL:g} V and are not printed")
     if top["note"] is None:
         diagnostics = reference_diagnostics(data, top["start"], arguments.window_periods)

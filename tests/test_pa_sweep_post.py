@@ -16,7 +16,7 @@ DWELL = 10e-9
 RAMP = 2e-9
 LEVELS = [0.0] + [round(0.5 + 0.1 * step, 1) for step in range(14)]
 ACTIVE = LEVELS[1:]
-EXPECT_1V8 = 1.0
+EXPECT_1V8 = 1.15
 COLUMNS = ["rfin_src", "rfout", "venv", "ienv", "vdd", "idd", "vddh", "iddh",
            "drain", "x", "vg2", "g1"]
 
@@ -36,8 +36,10 @@ def nominal():
     phase = {level: wrap(175.0 + 8.0 * (level - 0.5) / 1.3) for level in ACTIVE}
     efficiency = {level: 25.0 + 20.0 * (level - 0.5) / 1.3 for level in ACTIVE}
     vgd = {level: 2.5 * level for level in ACTIVE}
+    x_peak = {level: 1.6 for level in ACTIVE}
     return {"gain": gain, "phase": phase, "efficiency": efficiency, "vgd": vgd,
-            "feedthrough": -40.0}
+            "x_peak": x_peak, "feedthrough": -40.0, "drain_lag": 0.0,
+            "harmonics": {2: -20.0, 3: -35.0}}
 
 
 def wrap(angle):
@@ -58,9 +60,11 @@ def envelope_current(case, level):
     return pout(case, level) / (case["efficiency"][level] / 100.0 * level) if level else 0.0
 
 
-def x_waveform(phase):
+def x_waveform(phase, peak):
     corners = [0.0, np.pi / 2, X_ON_PEAK_PHASE, 1.5 * np.pi, 2 * np.pi]
-    return np.interp(np.mod(phase, 2 * np.pi), corners, [1.5, 0.35, X_ON_PEAK, 0.3, 1.5])
+    shape = np.interp(np.mod(phase, 2 * np.pi), corners, [1.5, 0.35, X_ON_PEAK, 0.3, 1.5])
+    # Raised only around phase 0, so X at the switch current peak keeps its value
+    return shape + (peak - 1.5) * np.maximum(np.cos(phase), 0.0) ** 2
 
 
 def sweep(case, seed=5):
@@ -88,19 +92,23 @@ def sweep(case, seed=5):
     currents = np.array([envelope_current(case, level) for level in LEVELS])[index]
     swings = np.array([case["vgd"].get(level, 0.0) - level + VG2 - VG2_RIPPLE
                        for level in LEVELS])[index]
+    x_peaks = np.array([case["x_peak"].get(level, 1.5) for level in LEVELS])[index]
+    output = amplitudes * np.cos(phase + angles)
+    for order, dbc in case["harmonics"].items():
+        output = output + amplitudes * 10 ** (dbc / 20) * np.cos(order * phase + 0.7 * order)
 
     return {
         "time": time,
         "rfin_src": 0.9 + 0.9 * np.cos(phase),
-        "rfout": amplitudes * np.cos(phase + angles),
+        "rfout": output,
         "venv": previous + (levels - previous) * ramp + 0.01 * np.cos(phase + 0.3),
         "ienv": currents * (1.0 + 0.5 * np.cos(2 * phase)),
         "vdd": np.full_like(time, VDD),
         "idd": np.full_like(time, IDD),
         "vddh": np.full_like(time, VDDH),
         "iddh": np.full_like(time, IDDH),
-        "drain": levels + swings * np.cos(phase),
-        "x": x_waveform(phase),
+        "drain": levels + swings * np.cos(phase - case["drain_lag"]),
+        "x": x_waveform(phase, x_peaks),
         "vg2": VG2 - VG2_RIPPLE * np.cos(phase),
         "g1": 0.9 * (1.0 - np.cos(phase)),
     }
@@ -145,12 +153,13 @@ def test_known_figures(nominal_file):
 
     pout_1v8 = pout(case, 1.8)
     assert figures["pout_1v8_dbm"] == pytest.approx(10 * np.log10(pout_1v8 / 1e-3), abs=0.01)
-    assert figures["pout_1v8_dbm"] == pytest.approx(10.0, abs=0.01)
+    assert figures["pout_1v8_dbm"] == pytest.approx(11.214, abs=0.01)
     assert figures["de_1v8_pct"] == pytest.approx(45.0, abs=0.1)
     assert figures["de_0v5_pct"] == pytest.approx(25.0, abs=0.1)
     assert figures["phase_spread_deg"] == pytest.approx(8.0, abs=0.05)
     assert figures["amp_err_db"] == pytest.approx(0.45, abs=0.01)
     assert figures["vgd_m2_peak_v"] == pytest.approx(4.5, abs=1e-3)
+    assert figures["x_peak_v"] == pytest.approx(1.6, abs=1e-3)
 
     ptotal = pout_1v8 / 0.45 + VDD * IDD + VDDH * IDDH
     assert figures["ptotal_mw"] == pytest.approx(1e3 * ptotal, abs=0.05)
@@ -167,6 +176,12 @@ def test_known_diagnostics(nominal_file):
     vg2 = VG2 - VG2_RIPPLE * np.cos(X_ON_PEAK_PHASE)
     assert figures["m2_vgs_peak_v"] == pytest.approx(vg2 - X_ON_PEAK, abs=1e-3)
     assert figures["m2_vds_peak_v"] == pytest.approx(drain - X_ON_PEAK, abs=1e-3)
+
+    # The gate rises through half swing a quarter period before the drain peaks
+    swing = 4.5 - 1.8 + VG2 - VG2_RIPPLE
+    assert figures["turnon_share_pct"] == pytest.approx(100 * 1.8 / (1.8 + swing), abs=0.1)
+    assert figures["h2_dbc"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-35.0, abs=0.05)
 
     for level in ACTIVE:
         tag = f"{level:.1f}".replace(".", "v")
@@ -205,6 +220,45 @@ def test_gate_drain_worst_in_either_order(tmp_path, worst_level, peak):
     assert figures["vgd_m2_peak_v"] == pytest.approx(peak, abs=1e-3)
 
 
+@pytest.mark.parametrize("worst_level, peak", [(0.5, 1.9), (1.8, 1.85)])
+def test_node_x_worst_in_either_order(tmp_path, worst_level, peak):
+    case = nominal()
+    case["x_peak"][worst_level] = peak
+    _, figures = run("--data", write_wrdata(tmp_path / "pa_sweep.dat", sweep(case)))
+    assert figures["x_peak_v"] == pytest.approx(peak, abs=1e-3)
+
+
+# TURN-ON AND HARMONICS
+
+@pytest.mark.parametrize("lag", [0.6, -0.6])
+def test_turn_on_share_follows_drain_lag(tmp_path, lag):
+    case = nominal()
+    case["drain_lag"] = lag
+    _, figures = run("--data", write_wrdata(tmp_path / "pa_sweep.dat", sweep(case)))
+
+    swing = 4.5 - 1.8 + VG2 - VG2_RIPPLE
+    expected = 100 * (1.8 + swing * np.sin(lag)) / (1.8 + swing)
+    assert figures["turnon_share_pct"] == pytest.approx(expected, abs=0.2)
+
+
+def test_harmonics_by_order(tmp_path):
+    case = nominal()
+    case["harmonics"] = {2: -12.0, 3: -30.0}
+    _, figures = run("--data", write_wrdata(tmp_path / "pa_sweep.dat", sweep(case)))
+    assert figures["h2_dbc"] == pytest.approx(-12.0, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-30.0, abs=0.05)
+    assert figures["pout_1v8_dbm"] == pytest.approx(11.214, abs=0.01)
+
+
+def test_gate_that_never_rises(tmp_path):
+    columns = sweep(nominal())
+    columns["g1"] = np.full_like(columns["time"], 1.8)
+    result, _ = run("--data", write_wrdata(tmp_path / "pa_sweep.dat", columns))
+    assert result.returncode != 0
+    assert "g1 does not rise" in result.stderr
+    assert result.stdout == ""
+
+
 # PA NOT RUNNING
 
 def assert_no_zero(result):
@@ -218,7 +272,8 @@ def test_dead_pa_at_full_envelope(tmp_path):
 
     assert result.returncode == 0, result.stderr
     for name in ["pout_1v8_dbm", "de_1v8_pct", "phase_spread_deg", "amp_err_db",
-                 "vgd_m2_peak_v", "ptotal_mw", "m2_vgs_peak_v", "phase_1v8_deg"]:
+                 "vgd_m2_peak_v", "ptotal_mw", "m2_vgs_peak_v", "phase_1v8_deg",
+                 "x_peak_v", "turnon_share_pct", "h2_dbc", "h3_dbc"]:
         assert name not in figures
         assert name + " =" not in result.stdout
     assert "de_0v5_pct" in figures
@@ -233,7 +288,7 @@ def test_one_failed_window(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert "pout_1v8_dbm" in figures
-    for name in ["phase_spread_deg", "amp_err_db", "vgd_m2_peak_v", "phase_1v2_deg"]:
+    for name in ["phase_spread_deg", "amp_err_db", "vgd_m2_peak_v", "x_peak_v", "phase_1v2_deg"]:
         assert name not in figures
     assert "note: 1.2 V window" in result.stdout
 
@@ -263,12 +318,13 @@ def test_no_data_location():
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_missing_column(tmp_path):
-    names = ("time", *[name for name in COLUMNS if name != "iddh"])
+@pytest.mark.parametrize("column", ["iddh", "x", "g1"])
+def test_missing_column(tmp_path, column):
+    names = ("time", *[name for name in COLUMNS if name != column])
     path = write_wrdata(tmp_path / "pa_sweep.dat", sweep(nominal()), names)
     result, _ = run("--data", path)
     assert result.returncode != 0
-    assert "missing column iddh" in result.stderr
+    assert f"missing column {column}" in result.stderr
     assert result.stdout == ""
 
 
