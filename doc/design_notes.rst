@@ -101,3 +101,187 @@ The VG2 node was meant to carry 50 pF. An AC run of the two thick-oxide MOS
 capacitors gave 11.6 pF, not the 25 pF assumed, so the node had 37 pF and 33 mV of
 carrier ripple at tt. Four MOS capacitors (23 pF) and two 82 um MIMs (27 pF) now give
 50 pF, and the ripple is 24 mV.
+
+Retune of the load for margin
+-----------------------------
+
+The first cut held every pa_sweep row with no margin for the drawn core (8.02 dBm and
+32.2 % at ss_hot). Scratch sweeps of the series-resonator network (ngspice on the signoff
+decks, one thread each) moved efficiency and phase spread along one curve. A more
+inductive resonator, a smaller shunt MIM, a smaller feed, a lower R_drain, a wider M1, a
+narrower or wider M2, a shorter gate duty cycle and a higher VG2 each moved efficiency and
+spread together, about 0.8 points of efficiency for each degree of spread at ss_hot. A
+thick-oxide MOS varactor from the drain to a 1.5 V node cut the spread to 3.9 deg at tt but
+added as much capacitance as it replaced, so the curve did not move either. Most of these
+sweeps ran before the start-up file fix below and are used for their trends only.
+
+The loss split of the first cut at tt shows why (scratch run, schematic, 1.8 V): M1 and M2
+dissipated 41 % of the DC power, three quarters of it in the 80 ps around M1's turn-on,
+with the drain at 79 % of its 3.95 V peak. The feed took 16 %, and the series L0 and the
+match Lm 9 % between them. The class-E condition with the drain capacitance of M2 and node
+X (0.6 pF and more) needs R_drain near 75 ohm, which would deliver about 59 mW at 1.8 V,
+so the over-capacitive operating point stays and the gain has to come from the network.
+
+We replaced the series resonator and the L-match by a high-pass L-match:
+
+- the feed inductor (3.63 nH) is also the shunt arm of the match, with a 0.2 pF shunt MIM
+- a stacked 2.17 pF MIM couples the drain to RFOUT; seen from the drain it is 100 ohm in
+  parallel with 0.79 pF of linear capacitance, which flattens the phase as the doubled
+  shunt MIM did, without an inductor in the signal path
+- series traps at 2f0 (4 nH, 0.27 pF) and 3f0 (2 nH, 0.24 pF) at RFOUT, absorbed in the
+  match at f0
+
+VG2 now comes from two stacked replicas (res_high_po 77 and 63 um, about 25 uA). VG2 reads
+2.69 V at tt, 2.51 V at ss_hot and 2.84 V at ff_cold (scratch runs), against 2.44 and
+2.88 V with one replica. With the final load this takes 0.3 deg off the spread at ss_hot and
+keeps node X 0.08 V below its 1.98 V rating at ff_cold (0.05 V with one replica). M1, M2
+and the final driver are unchanged.
+
+The figures below are from ``signoff sim signoff/polar_pa.toml pa_sweep`` at each corner,
+on the schematic with the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Pout at 1.8 V (dBm)
+     - 11.25
+     - 9.85
+     - 10.91
+     - 12.20
+   * - DE at 1.8 V (%)
+     - 39.0
+     - 40.2
+     - 43.5
+     - 38.5
+   * - DE at 0.5 V (%)
+     - 24.4
+     - 27.3
+     - 29.1
+     - 24.0
+   * - Phase spread (deg)
+     - 4.99
+     - 7.78
+     - 6.83
+     - 3.62
+   * - Amplitude error (dB)
+     - 0.28
+     - 0.33
+     - 0.18
+     - 0.42
+   * - Node X peak (V)
+     - 1.75
+     - 1.58
+     - 1.57
+     - 1.90
+   * - Turn-on share of drain peak (%)
+     - 77.9
+     - 75.3
+     - 73.5
+     - 91.7
+   * - H2, H3 at RFOUT (dBc)
+     - -28.7, -30.0
+     - -23.8, -25.0
+     - -25.9, -21.9
+     - -17.2, -17.8
+   * - M2 VGS, VDS at the current peak (V)
+     - 2.53, 0.37
+     - 2.23, 0.60
+     - 2.34, 0.44
+     - 2.73, 0.38
+   * - Total power (mW)
+     - 41.1
+     - 29.1
+     - 33.4
+     - 51.9
+
+The first cut carried -16.8 dBc of H2 and -44.2 dBc of H3 at tt (scratch run). The RFOUT
+amplitude at 1.8 V is now 1.15 V at tt, which pa_sweep takes as its expected amplitude.
+The conventional bench (VG2 forced to 1.5 V) gives 0.71 V and 9.5 deg of spread at tt,
+with 2.85 dB of amplitude error.
+
+Loss split at 1.8 V, tt (scratch run of the final schematic with the same decks and
+start-up file, device currents saved; it agrees with pa_sweep to 0.01 dB). The switch loss
+is split by time: the 80 ps from 20 ps before M1's gate crosses half swing is drain
+charge, the rest is conduction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of the 34.2 mW from VENV
+     - mW
+     - %
+   * - Output at f0
+     - 13.32
+     - 39.0
+   * - Drain charge at turn-on (M1 and M2)
+     - 10.18
+     - 29.8
+   * - Switch conduction (M1 and M2)
+     - 5.49
+     - 16.1
+   * - Feed inductor
+     - 4.51
+     - 13.2
+   * - 2f0 and 3f0 traps
+     - 0.53
+     - 1.6
+   * - Harmonics into the load
+     - 0.49
+     - 1.4
+   * - Rest (gate and junction currents the channel current leaves out)
+     - -0.37
+     - -1.1
+
+The series L0 and the match Lm are gone, so they take nothing. M2 is unchanged, so its
+drain capacitance against voltage is as recorded above.
+
+Scratch runs against signoff
+----------------------------
+
+Our first scratch runs of the signoff decks with plain ngspice read 8.20 dBm and 7.6 deg
+at ss_hot where ``signoff sim`` read 8.02 dBm and 8.0 deg from the same deck and cells.
+signoff starts ngspice with its own start-up file, which sets ``ngbehavior=hsa``. The
+scratch runs now use the same start-up file and agree to the printed digit. The sweeps
+before the fix are used for trends only, and the figures in these notes come from runs
+after it.
+
+Harmonics of the high-pass match
+--------------------------------
+
+With one 2f0 trap the match passed the third harmonic: -10.5 dBc at tt and -9.7 dBc at
+ff_cold (pa_sweep, schematic), against -44.2 dBc through the L-match. We added the 3f0
+trap and retuned the coupling capacitor and the feed for it. It costs about one point of
+efficiency at tt.
+
+Planted fault on the M2 bias
+----------------------------
+
+In the retuned network a saturated M2 moves the phase less than before. The conventional
+bench at VG2 1.5 V reads 9.5 deg at tt, and a VG2 of 1.72 V reads 9.8 deg, so no bias slip
+gives a printed spread above 10 deg at tt while the output stays within 3 dB of its
+expected amplitude. The planted fault takes VG2 one replica down the stack (1.54 V at tt).
+At ff_cold pa_sweep reads 14.3 deg of spread. At tt, ss_hot and ss_cold one or more
+windows fall 3.3 to 8.2 dB below the expected output, so phase_spread is not printed and
+the row is not measured (pa_sweep on a patched copy, schematic). A saturating M2 is now
+caught first by the amplitude and output rows.
+
+Open targets
+------------
+
+The drain efficiency at tt is 39.0 % against the 40 % target. Three attempts:
+
+- One 2f0 trap, R_drain 110 ohm: 40.1 % and 11.09 dBm at tt (pa_sweep), but H3 at
+  -10.5 dBc.
+- Two traps, R_drain 110 ohm and a 3.55 nH feed: 38.7 % at tt with 8.7 deg of spread at
+  ss_hot (scratch run).
+- Two traps, R_drain 90 ohm: 39.8 % and 11.5 dBm at tt, at the top of the power target,
+  with 7.8 deg at ss_hot (scratch run).
+
+M1 still turns on with the drain at 73 to 92 % of its peak, and drain charge is the
+largest loss. The phase spread holds only while the drain is over-capacitive, so the
+class-E condition is not reached.

@@ -73,14 +73,15 @@ case in this project, or says plainly what is still open.
        8 dBm at ss_hot for R_drain = 250 ohm.
      - serious
      - R_drain 150 ohm; typical targets restated.
-     - pa_sweep at every corner on the schematic (8.02 dBm at ss_hot). The run on
-       the extracted core is open until the core is drawn.
+     - pa_sweep at every corner on the schematic (9.85 dBm at ss_hot after the
+       retune to a high-pass match at 100 ohm). The run on the extracted core is open
+       until the core is drawn.
    * - 9
      - A drive feedthrough of 10 % of the 0.5 V output gives 4 to 6 deg of spread.
      - serious
      - Budget of -35 dB for the part of the output that does not scale with VENV.
      - pa_sweep prints ``feedthrough_db`` from a window at VENV = 0. It reads
-       -20.6 dB at tt, short of the budget. The spread and amplitude rows still
+       -22.9 dB at tt, short of the budget. The spread and amplitude rows still
        hold at every corner on the schematic, so it stays a diagnostic.
    * - 10
      - det_track at three levels and 40 samples would take most of CI's time.
@@ -98,7 +99,7 @@ case in this project, or says plainly what is still open.
      - VG2 ripple from M2's gate-drain and channel charge with 20 pF decoupling.
      - minor
      - 50 pF of MIM and thick-oxide MOS decoupling.
-     - pa_sweep prints ``vg2_ripple_mv`` at 1.8 V (24 mV at tt with
+     - pa_sweep prints ``vg2_ripple_mv`` at 1.8 V (23 mV at tt with
        50 pF).
    * - 13
      - Node X's charge is a fixed loss, so efficiency at 0.5 V is lower than
@@ -111,10 +112,12 @@ case in this project, or says plainly what is still open.
        omits it (about 21 deg estimated).
      - serious
      - It held: the first network moved 21 deg at tt. The shunt capacitance was
-       doubled to put the drain on the flat, capacitive side, VG2 raised to 2.65 V,
-       and the resonator Q lowered (design notes).
-     - pa_sweep phase_spread at every corner (6.4 deg at tt, 8.0 deg at ss_hot on
-       the schematic); the conventional bench records 19.6 deg at tt for comparison.
+       doubled to put the drain on the flat, capacitive side and VG2 raised. The
+       retune for margin keeps the drain capacitive with the coupling capacitor of a
+       high-pass match and takes VG2 from two stacked replicas (design notes).
+     - pa_sweep phase_spread at every corner (5.0 deg at tt, 7.8 deg at ss_hot on
+       the schematic after the load retune); the conventional bench records 9.5 deg
+       at tt for comparison.
    * - S2
      - The held reading drains through a tester's input resistance before it can be
        measured.

@@ -15,7 +15,7 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
                                                                 |
  RFIN --> pa_predriver --> pa_core ---------------> DRAIN --> pa_load --> RFOUT (50 ohm)
           (NAND2, taper)   (final driver, M1, M2,             (feed L, shunt MIM,    |
-             EN            VG2 divider + replica)              series LC, L-match)   |
+             EN            VG2 divider + replica)              series C, traps)      |
                               | M1 gate                                             |
                      det_limiter (reference)              det_limiter (signal) <----+
                               +-------------> det_xor <------------+
