@@ -285,3 +285,13 @@ The drain efficiency at tt is 39.0 % against the 40 % target. Three attempts:
 M1 still turns on with the drain at 73 to 92 % of its peak, and drain charge is the
 largest loss. The phase spread holds only while the drain is over-capacitive, so the
 class-E condition is not reached.
+
+Detector operating point after the retune
+-----------------------------------------
+
+The high-pass match moves RFOUT ahead of M1's gate by about a quarter period. polar_run at
+tt (schematic) reads an M1-gate-to-RFOUT phase of 176.8 deg, where the first cut gave
+about 89 deg, so the XOR sits near its fold instead of the middle of its 45 to 135 deg
+range. The run still passes its test-read check (reading 180.0 deg) and gives a phase
+error of 4.8 deg and a settling time of 1.6 ns. The detector's reference path needs about
+a quarter period of delay to bring the XOR back to 90 deg.

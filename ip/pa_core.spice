@@ -14,7 +14,7 @@ xm2 drain vg2 x vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=400 nf=40 ad=58 as=60.9
 
 * VG2 BIAS
 * Two stacked replicas put VG2 two Vth2 above the tap, 2.69 V at tt from about 25 uA.
-* The stack halves the VDDH share of VG2 against one replica, which lifts VG2 at ss_hot
+* The stack cuts the VDDH share of VG2 from 0.7 to 0.45, which lifts VG2 at ss_hot
 * and keeps node X below 1.98 V at ff_cold.
 xrtop vddh vg2 vss sky130_fd_pr__res_high_po w=1 l=77
 xrep1 vg2 vg2 rmid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
