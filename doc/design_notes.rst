@@ -264,7 +264,7 @@ Planted fault on the M2 bias
 In the retuned network a saturated M2 moves the phase less than before. The conventional
 bench at VG2 1.5 V reads 9.5 deg at tt, and a VG2 of 1.72 V reads 9.8 deg, so no bias slip
 gives a printed spread above 10 deg at tt while the output stays within 3 dB of its
-expected amplitude. The planted fault takes VG2 one replica down the stack (1.54 V at tt).
+expected amplitude. The planted fault takes VG2 one replica down the stack (1.52 V at tt).
 At ff_cold pa_sweep reads 14.3 deg of spread. At tt, ss_hot and ss_cold one or more
 windows fall 3.3 to 8.2 dB below the expected output, so phase_spread is not printed and
 the row is not measured (pa_sweep on a patched copy, schematic). A saturating M2 is now
