@@ -13,10 +13,13 @@ xm1 x g1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=60 ad=43.5 as=44.95 pd=
 xm2 drain vg2 x vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=400 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 
 * VG2 BIAS
-* replica puts VG2 one Vth2 above the divider tap, 2.65 V at tt, about 20 uA from VDDH
-xrtop vddh vg2 vss sky130_fd_pr__res_high_po w=1 l=90
-xrep vg2 vg2 tap vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrbot tap vss vss sky130_fd_pr__res_high_po w=1 l=210
+* Two stacked replicas put VG2 two Vth2 above the tap, 2.69 V at tt from about 25 uA.
+* The stack cuts the VDDH share of VG2 from 0.7 to 0.45, which lifts VG2 at ss_hot
+* and keeps node X below 1.98 V at ff_cold.
+xrtop vddh vg2 vss sky130_fd_pr__res_high_po w=1 l=77
+xrep1 vg2 vg2 rmid vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrep2 rmid rmid tap vss sky130_fd_pr__nfet_g5v0d10v5 l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrbot tap vss vss sky130_fd_pr__res_high_po w=1 l=63
 
 * VG2 decoupling, 27 pF MIM and 23 pF thick-oxide MOS
 xcdm1 vg2 vss sky130_fd_pr__cap_mim_m3_1 w=82 l=82

@@ -12,7 +12,7 @@ DRIVER_N_W, DRIVER_N_NF = 40, 8
 M1_L, M1_W, M1_NF = 0.15, 300, 60
 M2_L, M2_W, M2_NF = 0.5, 400, 40
 REPLICA_L, REPLICA_W = 0.5, 10
-RES_W, RTOP_L, RBOT_L = 1.0, 90, 210
+RES_W, RTOP_L, RBOT_L = 1.0, 77, 63
 RES_SEGMENT = 30                        # longest straight segment, um
 MIM_W, MIM_L, MIM_COUNT = 82, 82, 2
 DECAP_L, DECAP_W, DECAP_NF, DECAP_COUNT = 20, 100, 5, 4
@@ -209,7 +209,7 @@ def divider(x0, y0):
     pitch = RES_W + 1.0
     chains = []
     x = x0
-    top_y = None
+    top_y = y0
     for total in (RTOP_L, RBOT_L):
         count = math.ceil(total / RES_SEGMENT - 1e-9)
         length = total / count
@@ -224,7 +224,7 @@ def divider(x0, y0):
         first = heads[0][0]
         last = heads[-1][1 if count % 2 else 0]
         chains.append((first, last))
-        top_y = heads[0][1][3]
+        top_y = max(top_y, heads[0][1][3])
     area = (x0 - 0.2, y0 - 0.2, x - pitch + RES_W + 0.2, top_y + 0.2)
     for layer in ("rpm", "psdm", "npc"):
         box(layer, *area)
@@ -301,29 +301,42 @@ box("m2", right - 0.5, g1_strap[1], g1_x + 1.0, g1_strap[3])
 # driver ground joins M1's source strap on m3
 box("m3", dn["lower"][0], dn["lower"][1], m1["lower"][0] + 1.0, m1_y - 1.0)
 
-# CASCODE M2 AND REPLICA
+# CASCODE M2 AND REPLICAS
 m2_finger = M2_W / M2_NF
 m2_out = max(0.0, STRAP_WIDTH - (m2_finger / 2 - 0.3))
 m2_x = m1_x + m1["width"] + 3.5
 m2_y = m1_y + m1_finger - m2_finger
 m2 = mos(m2_x, m2_y, M2_NF, m2_finger, M2_L, hv=True, even_up=True, out=m2_out)
-rep_x = m2_x + m2["width"] + 2.0
-rep = mos(rep_x, m2_y, 1, REPLICA_W, REPLICA_L, hv=True, top_level=1)
+rep1_x = m2_x + m2["width"] + 2.0
+rep1 = mos(rep1_x, m2_y, 1, REPLICA_W, REPLICA_L, hv=True, top_level=1)
+rep2_x = rep1_x + rep1["width"] + 2.0
+rep2 = mos(rep2_x, m2_y, 1, REPLICA_W, REPLICA_L, hv=True, top_level=1)
 
 # node X: M1's drain strap and M2's source strap as one
 for metal in ("m2", "m3", "m4"):
     box(metal, m1["upper"][2] - 1.0, m1["upper"][1], m2["upper"][0] + 1.0, m1["upper"][3])
 
-# replica drain to the gate bus in m1, and its source to a pad
-rep_drain, rep_source = rep["stripes"]
-vg2_bus = box("m1", m2["gate"][0], m2["gate"][1], rep_x + rep["width"] + 4.0, m2["gate"][3])
-box("m1", rep_drain[0], vg2_bus[1], rep_drain[2], rep_drain[3])
-tap_pad = box("m2", rep_source[0] - 0.1, rep_source[3] - 3.0, rep_source[2] + 3.5, rep_source[3])
-cuts("via1", rep_source[0] + 0.055, rep_source[3] - 2.9, rep_source[2] - 0.055, rep_source[3] - 0.1,
+# vg2 on M2's and rep1's gates and rep1's drain.
+# It rises to m2 between the replicas because rep2's gate bus (rmid) lies on the same line.
+rep1_drain, rep1_source = rep1["stripes"]
+rep2_drain, rep2_source = rep2["stripes"]
+vg2_pad = stack((rep1_x + rep1["width"] + 0.5, m2["gate"][1] - 0.4,
+                 rep1_x + rep1["width"] + 1.5, m2["gate"][3]), 1, 2)
+vg2_bus = box("m1", m2["gate"][0], m2["gate"][1], vg2_pad[2], m2["gate"][3])
+box("m1", rep1_drain[0], vg2_bus[1], rep1_drain[2], rep1_drain[3])
+
+# rmid from rep1's source to rep2's drain and gate
+box("m1", rep1_source[0], rep1_source[3] - 0.5, rep2_drain[2], rep1_source[3])
+box("m1", rep2_drain[0], rep2["gate"][1], rep2["gate"][2], rep2["gate"][3])
+box("m1", rep2_drain[0], rep2["gate"][1], rep2_drain[2], rep2_drain[3])
+
+# rep2's source to a pad
+tap_pad = box("m2", rep2_source[0] - 0.1, rep2_source[3] - 3.0, rep2_source[2] + 3.5, rep2_source[3])
+cuts("via1", rep2_source[0] + 0.055, rep2_source[3] - 2.9, rep2_source[2] - 0.055, rep2_source[3] - 0.1,
      0.15, 0.17)
 
 # guard ring of the thick-oxide devices, tied to ground on its left side only
-hv_inner = (m2_x - 1.0, m2["gate"][1] - 1.2, rep_x + rep["width"] + 1.0, m2_y + m2_finger + 1.0)
+hv_inner = (m2_x - 1.0, m2["gate"][1] - 1.2, rep2_x + rep2["width"] + 1.0, m2_y + m2_finger + 1.0)
 hv_outer = ring(hv_inner, metal_sides=[("left", (hv_inner[1], m1_y - 1.0))])
 box("hvi", *grow(hv_outer, 0.18))
 left_side = (hv_outer[0], hv_inner[1], hv_inner[0], m1_y - 1.0)
@@ -339,13 +352,13 @@ vg2_res = pad_on_head(rtop[1], True, 3.0, 2)
 tap_res = pad_on_head(rbot[0], False, 6.0, 3)
 vss_res = pad_on_head(rbot[1], True, 3.0, 3)
 
-# vg2 spine from the gate bus up to rtop, and down to the decoupling
+# vg2 spine from the replicas up to rtop, and down to the decoupling
 vg2_x = res_x - 3.0
 vg2_spine_top = vg2_res[3]
 stack((vg2_x, vg2_bus[1] - 0.4, vg2_x + 1.0, vg2_bus[3] + 0.4), 1, 2)
-box("m1", vg2_bus[2] - 1.0, vg2_bus[1], vg2_x + 1.0, vg2_bus[3])
+box("m2", vg2_pad[0], vg2_pad[1], vg2_x + 1.0, vg2_pad[3])
 
-# replica source to rbot's lower head on m3
+# rep2's source to rbot's lower head on m3
 stack((tap_pad[2] - 1.0, tap_pad[1], tap_pad[2], tap_pad[3]), 2, 3)
 tap_link_y = tap_res[1]
 box("m3", tap_pad[2] - 1.0, tap_link_y, tap_pad[2], tap_pad[3])
