@@ -109,10 +109,21 @@ Drawn core
 writes ``build/gds/pa_core.gds``. Every size is a parameter at the top of the script.
 M1 and M2 are single rows of vertical fingers side by side, with their drain and source
 straps on met2 to met4. M1's drain strap and M2's source strap are one piece (node X).
-The final driver sits left of M1, its g1 strap dropping onto M1's gate bus, and the
-replica sits right of M2 in the same orientation inside M2's guard ring. The divider is
-ten straight 30 um res_high_po segments joined in li. The four MOS capacitors are three
-rows of 20 um fingers with their own guard ring, under the two MIMs.
+The final driver sits left of M1, its g1 strap dropping onto M1's gate bus.
+
+The VG2 bias has two stacked diode-connected replicas, placed right of M2 in the same
+orientation and inside M2's guard ring. rep1 has its drain and gate on vg2 and its
+source on rmid, and rep2 has its drain and gate on rmid and its source on tap. M2's gate bus runs on in met1 to
+rep1's gate and drain, then rises to met2 in the gap between the replicas and passes
+over rep2 to the vg2 spine. rep1's source and rep2's drain are joined in met1 across the
+top of the two rows, and rep2's drain drops to its own gate bus. rep2's source goes to
+rbot's lower head on met3. The divider is six straight res_high_po segments joined in li,
+three of 25.67 um for rtop (77 um) and three of 21 um for rbot (63 um). The two chains
+no longer have segments of equal length, so the rpm, psdm and npc marker is drawn to the
+top of the taller chain.
+
+The four MOS capacitors are three rows of 20 um fingers with their own guard ring,
+under the two MIMs.
 
 We sized the switch straps for a 50 mA peak. The technology LEF of the kit's
 high-density library allows 2.8 mA/um on met2 and 6.8 mA/um on met3 and met4 (average
@@ -140,10 +151,13 @@ Failures met while drawing:
 
 After these, DRC (KLayout and Magic) and LVS pass. The planted fault
 (``tests/faults/m1_source_strap.patch``) moves the strap's top 0.5 um down on every
-layer, which stays DRC clean and leaves M1's sources on a net of their own.
+layer, which stays DRC clean and leaves M1's sources on a net of their own. The stacked
+replicas and the new divider lengths met no new failure. DRC, LVS (14 devices and
+7 ports) and the planted fault passed on the first run, and the fault's patch still
+applies unchanged.
 
-Wiring capacitance from the extraction, against the estimates that the schematic
-carried before:
+Wiring capacitance from the extraction of the stacked-replica layout, against the
+estimates that the schematic carried before:
 
 ========  ================  ==========
 Net       Extracted (fF)    Estimate
@@ -158,30 +172,32 @@ Most of it lies inside the finger rows: the interleaved li and met1 stripes of M
 met3 and met4 off the straps in a scratch copy removed only 13 fF from node X and
 10 fF from the drain, so we kept them.
 
-Results on the extracted core (``signoff run signoff/pa_core.toml``, core_sweep):
+Results on the extracted core with the stacked replicas (``signoff run
+signoff/pa_core.toml``, core_sweep). The run used the first-cut load network, so these
+figures will move when the load is retuned.
 
 =========  ===========  ==========  ===================
 Corner     de_1v8 (%)   Pout (dBm)  Phase spread (deg)
 =========  ===========  ==========  ===================
-tt         33.8         9.75        4.7
-ss_hot     31.2         7.78        6.9
-ss_cold    34.3         8.94        6.5
-ff_cold    34.8         10.62       5.6
+tt         33.6         9.75        4.6
+ss_hot     30.8         7.80        6.3
+ss_cold    33.4         8.95        5.4
+ff_cold    35.1         10.63       5.9
 =========  ===========  ==========  ===================
 
-core_de_1v8 is met at every corner, with 1.2 points of margin at ss_hot. The output
-power that core_sweep (pa_sweep on the extracted core) prints at ss_hot is 7.78 dBm,
+core_de_1v8 is met at every corner, with 0.8 points of margin at ss_hot. The output
+power that core_sweep (pa_sweep on the extracted core) prints at ss_hot is 7.80 dBm,
 below the macro's 8 dBm row (pout_1v8). At tt the schematic without wire loads gives
-9.96 dBm and 36.4 %, the extracted core 9.75 dBm and 33.8 % (``signoff sim
-signoff/polar_pa.toml pa_sweep --corner tt``, with and without ``--schematic``). The
-added gate and drain capacitance moves the output phase at 0.5 V from -90.3 to
--98.7 deg. The drain carries 65 fF more than its estimate, which a retune of the load
-network would take out of the shunt MIM.
+9.96 dBm and 36.2 %, the extracted core 9.75 dBm and 33.6 % (``signoff sim
+signoff/polar_pa.toml pa_sweep --corner tt``, with and without ``--schematic``, on the
+same load). The added gate and drain capacitance moves the output phase at 0.5 V from
+-90.2 to -98.7 deg. The drain carries 65 fF more than its estimate, which a retune of
+the load network would take out of the shunt MIM.
 
-The extracted core has 161 devices (one per finger) against 12 instances in the
-schematic, so the macro's benches run about three times longer on it. At tt pa_sweep
-takes 43 s against 14 s on the schematic, and one nominal det_track run 80 s against
-25 s.
+The extracted core has 158 devices (one per finger or resistor segment) against 14
+instances in the schematic, so the macro's benches run about three times longer on it.
+At tt pa_sweep takes 42 s against 14 s on the schematic. On the earlier single-replica
+layout, one nominal det_track run took 80 s against 25 s.
 
 .. image:: pa_core_layout.png
 
