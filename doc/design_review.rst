@@ -20,8 +20,8 @@ case in this project, or says plainly what is still open.
      - VG2 from a divider on the 1.62 V driver supply leaves M2 saturated at the
        switch current peak at ss_cold.
      - serious
-     - VG2 from the 3.3 V VDDH rail through a res_high_po divider and a
-       diode-connected replica (2.65 V at tt).
+     - VG2 from the 3.3 V VDDH rail through a res_high_po divider and two stacked
+       diode-connected replicas (2.69 V at tt).
      - pa_sweep prints ``m2_vgs_peak_v`` and ``m2_vds_peak_v`` at every corner;
        phase_spread is a row at ss_cold.
    * - 2
