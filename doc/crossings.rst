@@ -118,3 +118,42 @@ two-replica bias was drawn):
 The phase spread fails where the supply is low, the die is hot and the MIMs are at their
 low end. The locked ss_hot differs from ss_hot_rc_low only in its passives and reads
 7.8 deg, so the spread follows the MIM capacitance of the load.
+
+The load was then retuned for the low MIM corner (4.1 nH feed, 2.72 pF coupling MIM), as
+described in the design notes, "Phase spread at the low MIM corner". Every pa_sweep row
+holds at every crossing. The schematic columns come from ``--schematic``, the phase spread
+on the extracted two-replica core from the same command without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pout 1.8 V (dBm)
+     - DE 1.8 V (%)
+     - DE 0.5 V (%)
+     - Phase spread (deg)
+     - Phase spread, extracted (deg)
+   * - ss_cold_1v98
+     - 12.06
+     - 38.2
+     - 26.8
+     - 3.77
+     - 3.16
+   * - ff_hot_1v62
+     - 10.82
+     - 40.2
+     - 26.4
+     - 6.62
+     - 5.59
+   * - ss_hot_rc_low
+     - 10.07
+     - 41.6
+     - 28.5
+     - 8.20
+     - 7.24
+   * - ff_cold_rc_high
+     - 12.43
+     - 36.9
+     - 26.7
+     - 3.82
+     - 3.50

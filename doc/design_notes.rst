@@ -376,7 +376,9 @@ caught first by the amplitude and output rows.
 Open targets
 ------------
 
-The drain efficiency at tt is 39.0 % against the 40 % target. Three attempts:
+The drain efficiency at tt is 39.0 % against the 40 % target. With the load of "Phase spread
+at the low MIM corner" it is 38.7 % on the schematic and 38.0 % extracted. The three
+attempts below were made on the earlier load:
 
 - One 2f0 trap, R_drain 110 ohm: 40.1 % and 11.09 dBm at tt (pa_sweep), but H3 at
   -10.5 dBc.
@@ -398,3 +400,222 @@ about 89 deg, so the XOR sits near its fold instead of the middle of its 45 to 1
 range. The run still passes its test-read check (reading 180.0 deg) and gives a phase
 error of 4.8 deg and a settling time of 1.6 ns. The detector's reference path needs about
 a quarter period of delay to bring the XOR back to 90 deg.
+
+Phase spread at the low MIM corner
+----------------------------------
+
+The high-pass match held the locked corners but failed the phase spread at two corner
+crossings, both hot, at 1.62 V and with the MIMs at their low end: 12.47 deg at
+ss_hot_rc_low and 10.03 deg at ff_hot_1v62 (``signoff sim signoff/crossings.toml pa_sweep
+--corner C --schematic``). The locked ss_hot, which differs from ss_hot_rc_low in its
+passives alone, read 8.38 deg in the same session on the two-replica schematic.
+
+The envelope moves the phase through the devices' capacitance, not through the MIMs. As
+the swing grows, M2 conducts and ties node X to the drain for a smaller part of the off
+time, so the drain capacitance falls with the envelope (the AC run in "Phase spread of the
+first load network"). At ss_hot_rc_low the phase stays within 0.6 deg from 0.5 to 0.8 V and
+then advances steadily, from -60.5 deg at 0.9 V to -49.5 deg at 1.8 V. The MIMs are
+linear and only set how far a given change of device capacitance moves the phase.
+The output phase follows the angle of the drain admittance G + jB, which moves fastest
+near B = 0, and the device capacitance is smallest at the top of the envelope. A drain
+that the linear network leaves inductive therefore passes close to resonance at 1.8 V.
+
+The kit's MIM corners move the density by about 11 % (2.0 fF/um2 nominal), and every
+capacitor of the load moves with it. An AC run of the load alone at f0 (50 ohm at RFOUT,
+the feed returned to an AC ground) gives the drain admittance below. The low corner leaves
+the drain about 1.2 mS more inductive than nominal.
+
+=========  ==================  ==================
+MIMs       Old load G, B (mS)  New load G, B (mS)
+=========  ==================  ==================
+low        11.27, -2.68        12.73, -0.41
+nominal    11.60, -1.50        13.00, +0.80
+high       11.80, -0.08        13.15, +2.29
+=========  ==================  ==================
+
+Scratch runs at ss_hot_rc_low (schematic, start-up file as signoff) that brought one group
+of MIMs back to its nominal area each took part of the spread: the shunt MIM to 11.72 deg,
+the coupling MIM to 12.00 deg and the two trap MIMs to 11.09 deg. The extracted wiring does
+not close it either. The old load on the extracted core read 11.44 deg at ss_hot_rc_low
+(scratch run on the extracted netlist that signoff writes).
+
+We moved the drain to the capacitive side at every MIM corner and raised its conductance,
+which lowers the phase shift for each mS of susceptance:
+
+- feed from 3.63 to 4.1 nH (2.0 mS less inductive susceptance at the drain)
+- coupling MIM from 2.17 to 2.72 pF (two 52 um squares in series), which brings the drain
+  resistance from 102 to 88 ohm with its parallel capacitance almost unchanged (0.86 to
+  0.88 pF, AC run of the load without the feed)
+- shunt MIM and traps unchanged
+
+Either change alone falls short, and the larger feed costs efficiency that the coupling
+MIM wins back. In scratch runs (ss_hot_rc_low on the schematic, ff_cold with the three
+extracted capacitances of "Drawn core" added to ground), a 3.95 nH feed alone gave 9.60 deg
+with 34.2 % at ff_cold (35.8 % before), a 3.27 pF coupling MIM alone 11.30 deg with 38.0 %,
+and the two together with a 4.05 nH feed 8.39 deg with 36.2 %. Larger trap MIMs reached
+11.09 deg but dropped ff_cold to 33.2 %. The 3.27 pF and 4.05 nH pair held every row, but
+it gave 11.72 dBm and 44.4 mW at tt on the schematic (11.64 dBm and 45.0 mW extracted),
+above the 10.5 to 11.5 dBm and at the 45 mW of the typical budgets ("Polar class-E PA
+macro: architecture", section "Budgets"). The smaller coupling MIM keeps the output inside
+that range for 0.8 points of efficiency at tt.
+
+Results of the new load from ``signoff sim signoff/polar_pa.toml pa_sweep --corner C`` and
+``signoff sim signoff/crossings.toml pa_sweep --corner C``, on the schematic
+(``--schematic``) and on the extracted two-replica core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Pout 1.8 V (dBm)
+     - DE 1.8 V (%)
+     - DE 0.5 V (%)
+     - Phase spread (deg)
+     - Amplitude error (dB)
+     - Node X peak (V)
+   * - tt
+     - schematic
+     - 11.50
+     - 38.7
+     - 25.3
+     - 3.32
+     - 0.23
+     - 1.75
+   * - ss_hot
+     - schematic
+     - 10.04
+     - 39.0
+     - 27.6
+     - 5.25
+     - 0.42
+     - 1.59
+   * - ss_cold
+     - schematic
+     - 11.22
+     - 42.8
+     - 29.8
+     - 4.56
+     - 0.24
+     - 1.58
+   * - ff_cold
+     - schematic
+     - 12.48
+     - 38.3
+     - 24.9
+     - 2.68
+     - 0.38
+     - 1.90
+   * - ss_cold_1v98
+     - schematic
+     - 12.06
+     - 38.2
+     - 26.8
+     - 3.77
+     - 0.16
+     - 1.89
+   * - ff_hot_1v62
+     - schematic
+     - 10.82
+     - 40.2
+     - 26.4
+     - 6.62
+     - 0.19
+     - 1.62
+   * - ss_hot_rc_low
+     - schematic
+     - 10.07
+     - 41.6
+     - 28.5
+     - 8.20
+     - 0.24
+     - 1.61
+   * - ff_cold_rc_high
+     - schematic
+     - 12.43
+     - 36.9
+     - 26.7
+     - 3.82
+     - 0.16
+     - 1.89
+   * - tt
+     - extracted
+     - 11.42
+     - 38.0
+     - 23.9
+     - 2.54
+     - 0.28
+     - 1.70
+   * - ss_hot
+     - extracted
+     - 9.77
+     - 37.5
+     - 25.7
+     - 4.17
+     - 0.45
+     - 1.53
+   * - ss_cold
+     - extracted
+     - 11.07
+     - 41.8
+     - 28.0
+     - 3.29
+     - 0.22
+     - 1.53
+   * - ff_cold
+     - extracted
+     - 12.40
+     - 36.8
+     - 23.0
+     - 2.16
+     - 0.43
+     - 1.89
+   * - ss_cold_1v98
+     - extracted
+     - 12.01
+     - 37.5
+     - 25.3
+     - 3.16
+     - 0.23
+     - 1.81
+   * - ff_hot_1v62
+     - extracted
+     - 10.70
+     - 39.2
+     - 24.6
+     - 5.59
+     - 0.24
+     - 1.57
+   * - ss_hot_rc_low
+     - extracted
+     - 9.81
+     - 40.5
+     - 26.9
+     - 7.24
+     - 0.26
+     - 1.54
+   * - ff_cold_rc_high
+     - extracted
+     - 12.40
+     - 36.0
+     - 25.0
+     - 3.50
+     - 0.23
+     - 1.81
+
+Total power at tt is 43.2 mW on the schematic and 43.9 mW extracted. M2's gate-drain
+peak stays below 0.9 V at every corner. At ss_hot_rc_low the phase now advances 7.9 deg
+from 0.9 to 1.8 V (schematic), against 11.0 deg with the old load. H2 at RFOUT rises at
+ss_hot, to -21.4 dBc on the schematic (-24.9 dBc before).
+
+The RFOUT amplitude at 1.8 V and tt is 1.19 V on the schematic and 1.18 V extracted, and
+pa_sweep now expects 1.18 V. The output phase at tt moved by -4.6 deg (0.5 V window, both
+netlists), so the detector operating point in "Detector operating point after the retune"
+moves by about as much. polar_run was not rerun.
+
+With the new load the planted M2 bias fault reads 10.19 deg at ff_cold, and at tt, ss_hot
+and ss_cold one or more windows fall more than 3 dB below the expected output, so
+phase_spread is not printed (pa_sweep on a patched scratch copy of the core, schematic).
+The conventional bench (VG2 forced to 1.5 V) reads 5.69 deg at tt on the schematic and
+3.94 deg extracted, with 3.3 dB of amplitude error. Its output at 1.8 V is 0.68 V on the
+schematic, against the 0.71 V it expects.

@@ -1,10 +1,11 @@
 * DC feed, shunt capacitance, series coupling and harmonic traps into 50 ohm
 .subckt pa_load drain venv rfout vss
 
-* DC feed, also the shunt arm of the high-pass match to 100 ohm at the drain. With the
-* coupling capacitor's parallel part it resonates the drain capacitance near f0, which
-* keeps the output phase flat over the envelope.
-xlfeed venv drain ind_q10 l=3.63n
+* DC feed, also the shunt arm of the high-pass match to 88 ohm at the drain. It nearly
+* cancels the MIMs' share of the drain capacitance (0.80 mS left at f0, -0.41 mS at the
+* low MIM corner), so the devices' own capacitance keeps the drain capacitive at every
+* envelope.
+xlfeed venv drain ind_q10 l=4.1n
 * envelope bypass at the feed
 xcenv venv vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
@@ -15,10 +16,11 @@ xcsh2 shmid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrsh1 drain shmid vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrsh2 shmid vss vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
-* Series coupling 2.17 pF, the series arm of the match, stacked for the drain swing.
-* Seen from the drain it is 100 ohm in parallel with 0.79 pF of linear capacitance.
-xcs1 drain smid sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
-xcs2 smid rfout sky130_fd_pr__cap_mim_m3_1 w=46.4 l=46.4
+* Series coupling 2.72 pF, the series arm of the match, stacked for the drain swing.
+* Seen from the drain it is 88 ohm in parallel with 0.88 pF. The low resistance holds the
+* phase spread at the low MIM corner, where the drain sits nearest resonance.
+xcs1 drain smid sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+xcs2 smid rfout sky130_fd_pr__cap_mim_m3_1 w=52 l=52
 xrs1 drain smid vss sky130_fd_pr__res_high_po w=0.35 l=1000
 xrs2 smid rfout vss sky130_fd_pr__res_high_po w=0.35 l=1000
 

@@ -16,7 +16,7 @@ DWELL = 10e-9
 RAMP = 2e-9
 LEVELS = [0.0] + [round(0.5 + 0.1 * step, 1) for step in range(14)]
 ACTIVE = LEVELS[1:]
-EXPECT_1V8 = 1.15
+EXPECT_1V8 = 1.18
 COLUMNS = ["rfin_src", "rfout", "venv", "ienv", "vdd", "idd", "vddh", "iddh",
            "drain", "x", "vg2", "g1"]
 
@@ -153,7 +153,7 @@ def test_known_figures(nominal_file):
 
     pout_1v8 = pout(case, 1.8)
     assert figures["pout_1v8_dbm"] == pytest.approx(10 * np.log10(pout_1v8 / 1e-3), abs=0.01)
-    assert figures["pout_1v8_dbm"] == pytest.approx(11.214, abs=0.01)
+    assert figures["pout_1v8_dbm"] == pytest.approx(11.436, abs=0.01)
     assert figures["de_1v8_pct"] == pytest.approx(45.0, abs=0.1)
     assert figures["de_0v5_pct"] == pytest.approx(25.0, abs=0.1)
     assert figures["phase_spread_deg"] == pytest.approx(8.0, abs=0.05)
@@ -247,7 +247,7 @@ def test_harmonics_by_order(tmp_path):
     _, figures = run("--data", write_wrdata(tmp_path / "pa_sweep.dat", sweep(case)))
     assert figures["h2_dbc"] == pytest.approx(-12.0, abs=0.05)
     assert figures["h3_dbc"] == pytest.approx(-30.0, abs=0.05)
-    assert figures["pout_1v8_dbm"] == pytest.approx(11.214, abs=0.01)
+    assert figures["pout_1v8_dbm"] == pytest.approx(11.436, abs=0.01)
 
 
 def test_gate_that_never_rises(tmp_path):
