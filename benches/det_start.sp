@@ -5,7 +5,9 @@
 
 xpa rfin venv vdd vddh vss rfout test en det_en hold route vg2 polar_pa
 rload rfout vss 50
-ctest test vss 2p
+* tester input
+rtest test vss 10meg
+ctest test vss 20p
 
 * SUPPLIES
 vvss vss 0 0
@@ -38,13 +40,14 @@ cwroute route vss 20f
 
 .control
 set num_threads=1
-save rfin_src rfout vdd test det_en xpa.g1
+save rfin_src rfout vdd test det_en xpa.sig xpa.ref
 tran 2p 260n 0 5p
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-let g1 = v(xpa.g1)
-wrdata det_start.dat rfin_src rfout vdd test det_en g1
+let xor_sig = v(xpa.sig)
+let xor_ref = v(xpa.ref)
+wrdata det_start.dat rfin_src rfout vdd test det_en xor_sig xor_ref
 .endc
 .end

@@ -13,7 +13,7 @@ WINDOW_PERIODS = 12
 BAND_DEG = 0.5
 EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
 
-COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en", "g1"]
+COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en", "xor_sig", "xor_ref"]
 
 
 def parse_arguments(argv):
@@ -34,9 +34,8 @@ def measure(data, arguments):
     start = rfmeas.window_ending(FINAL_END_NS, WINDOW_PERIODS)
     vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
     output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
-    gate = rfmeas.fundamental(time, data["g1"], start, WINDOW_PERIODS)
-    if abs(gate) < 1e-3:
-        raise MeasurementError("no drive at M1's gate in the final window")
+    signal = rfmeas.fundamental(time, data["xor_sig"], start, WINDOW_PERIODS)
+    reference = rfmeas.fundamental(time, data["xor_ref"], start, WINDOW_PERIODS)
 
     enabled = enable_time(time, data["det_en"], vdd)
     final = rfmeas.reading_deg(time, data["test"], data["vdd"], start, WINDOW_PERIODS)
@@ -50,7 +49,9 @@ def measure(data, arguments):
     if note:
         notes.append(f"final window: {note}")
     # A detector that never toggles also settles, so its final reading must be real.
-    mismatch = rfmeas.reading_mismatch(final, output, gate)
+    mismatch = (rfmeas.reading_mismatch(final, signal, reference, label="XOR-input")
+                if min(abs(signal), abs(reference)) > 1e-3
+                else "an XOR input does not toggle in the final window")
     if mismatch:
         notes.append(mismatch)
     if outside.size and time[outside[-1]] > (FINAL_END_NS - STEADY_NS) * 1e-9:

@@ -5,7 +5,9 @@
 
 xpa rfin venv vdd vddh vss rfout test en det_en hold route vg2 polar_pa
 rload rfout vss 50
-ctest test vss 2p
+* tester input
+rtest test vss 10meg
+ctest test vss 20p
 
 * SUPPLIES
 vvss vss 0 0
@@ -42,13 +44,15 @@ cwroute route vss 20f
 
 .control
 set num_threads=1
-save rfin_src rfout venv vdd test hold xpa.g1
+save rfin_src rfout venv vdd test hold xpa.sig xpa.ref xpa.xfilt.f2
 tran 2p 260n 0 5p
 
-let g1 = v(xpa.g1)
+let xor_sig = v(xpa.sig)
+let xor_ref = v(xpa.ref)
+let filter = v(xpa.xfilt.f2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata det_track.dat rfin_src rfout venv vdd test hold g1
+wrdata det_track.dat rfin_src rfout venv vdd test hold xor_sig xor_ref filter
 .endc
 .end

@@ -13,7 +13,8 @@ WINDOW_PERIODS = 12
 EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
 VENV_TOLERANCE_MV = 30.0
 
-COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "g1"]
+COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "xor_sig", "xor_ref", "filter"]
+XOR_LABEL = "XOR-input"
 
 
 def parse_arguments(argv):
@@ -29,22 +30,24 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
     start = window_start(phase_end)
     drive, output = rfmeas.drive_and_output(data, level, start, WINDOW_PERIODS,
                                             VENV_TOLERANCE_MV)
-    gate = rfmeas.fundamental(time, data["g1"], start, WINDOW_PERIODS)
-    if abs(gate) < 1e-3:
-        raise MeasurementError(f"no drive at M1's gate in the window ending at {phase_end:g} ns")
+    signal = rfmeas.fundamental(time, data["xor_sig"], start, WINDOW_PERIODS)
+    reference = rfmeas.fundamental(time, data["xor_ref"], start, WINDOW_PERIODS)
+    if min(abs(signal), abs(reference)) < 1e-3:
+        raise MeasurementError(
+            f"an XOR input does not toggle in the window ending at {phase_end:g} ns")
 
     reading = rfmeas.reading_deg(time, data["test"], data["vdd"], window_start(read_end),
                                  WINDOW_PERIODS)
     return {
         "level": level,
         "phase": rfmeas.phase_deg(output, drive),
-        "detector_phase": rfmeas.phase_deg(output, gate),
+        "detector_phase": rfmeas.phase_deg(signal, reference),
         "reading": reading,
-        "ripple": rfmeas.window_peak_to_peak(time, data["test"], start, WINDOW_PERIODS)
+        "ripple": rfmeas.window_peak_to_peak(time, data["filter"], start, WINDOW_PERIODS)
                   * 180.0 / rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS),
         "note": (rfmeas.amplitude_gate(
                      abs(output), rfmeas.expected_amplitude(expect_amp_1v8, level))
-                 or rfmeas.reading_mismatch(reading, output, gate)),
+                 or rfmeas.reading_mismatch(reading, signal, reference, label=XOR_LABEL)),
     }
 
 
@@ -52,14 +55,15 @@ def measure(data, arguments):
     low, high = (measure_state(data, level, phase_end, read_end, arguments.expect_amp_1v8)
                  for level, phase_end, read_end in STATES)
 
-    # The XOR reads the size of the RFOUT-to-gate phase, so a lead of RFOUT raises
-    # the reading only while that phase is positive.
+    # The XOR reads the size of the phase between its inputs, so a lead of RFOUT
+    # raises the reading only while the signal input leads the reference.
     direction = 1.0 if high["detector_phase"] > 0 else -1.0
     phase_change = rfmeas.wrap_deg(high["phase"] - low["phase"])
     reading_change = high["reading"] - low["reading"]
 
     figures = {
-        "xor_phase_deg": high["reading"],
+        "xor_phase_deg": abs(high["detector_phase"]),
+        "xor_phase_0v5_deg": abs(low["detector_phase"]),
         "reading_0v5_deg": low["reading"],
         "reading_1v8_deg": high["reading"],
         "phase_change_deg": phase_change,

@@ -5,7 +5,9 @@
 
 xpa rfin venv vdd vddh vss rfout test en det_en hold route vg2 polar_pa
 rload rfout vss 50
-ctest test vss 2p
+* tester input
+rtest test vss 10meg
+ctest test vss 20p
 
 * SUPPLIES
 vvss vss 0 0

@@ -20,10 +20,11 @@ class MeasurementError(Exception):
 
 # READING WRDATA FILES
 
-def read_wrdata(path, names, min_rows=2):
+def read_wrdata(path, names, min_rows=2, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of arrays keyed by column name, with "time" always present.
+    Returns a dict of arrays keyed by column name, with the scale ("time", or
+    "frequency" for an AC record) always present.
     """
     try:
         with open(path) as stream:
@@ -39,10 +40,10 @@ def read_wrdata(path, names, min_rows=2):
     header = lines[0].split()
     if _is_number(header[0]):
         raise MeasurementError(f"{path} has no header line (the deck must set wr_vecnames)")
-    if header[0] != "time":
-        raise MeasurementError(f"{path}: first column is {header[0]!r}, expected 'time'")
-    if "time" in header[1:]:
-        raise MeasurementError(f"{path}: time column repeated (the deck must set wr_singlescale)")
+    if header[0] != scale:
+        raise MeasurementError(f"{path}: first column is {header[0]!r}, expected {scale!r}")
+    if scale in header[1:]:
+        raise MeasurementError(f"{path}: {scale} column repeated (the deck must set wr_singlescale)")
     repeated = sorted({name for name in header if header.count(name) > 1})
     if repeated:
         raise MeasurementError(f"{path}: column {', '.join(repeated)} appears more than once")
@@ -76,7 +77,7 @@ def read_wrdata(path, names, min_rows=2):
     if np.any(steps <= 0):
         index = int(np.flatnonzero(steps <= 0)[0]) + 1
         raise MeasurementError(
-            f"{path} line {index + 2}: time {time[index]:.7e} does not increase"
+            f"{path} line {index + 2}: {scale} {time[index]:.7e} does not increase"
             f" (previous {time[index - 1]:.7e})")
 
     return {name: table[:, column] for column, name in enumerate(header)}
@@ -207,13 +208,15 @@ def reading_deg(time, test, vdd, start, periods, f0=F0):
     return window_mean(time, test, start, periods, f0) * 180.0 / supply
 
 
-def reading_mismatch(reading, output, gate, tolerance_deg=READING_TOLERANCE_DEG):
-    """Why a test reading cannot stand, or None when it matches the phase of
-    RFOUT against M1's gate (the XOR reads its size) within the tolerance."""
+def reading_mismatch(reading, output, gate, tolerance_deg=READING_TOLERANCE_DEG,
+                     label="M1-gate-to-RFOUT"):
+    """Why a test reading cannot stand, or None when it matches the size of the
+    phase of one phasor against the other (the XOR reads its size) within the
+    tolerance."""
     expected = abs(phase_deg(output, gate))
     if abs(reading - expected) > tolerance_deg:
         return (f"test reading {reading:.2f} deg is {reading - expected:+.2f} deg from the"
-                f" M1-gate-to-RFOUT phase {expected:.2f} deg (tolerance {tolerance_deg:g} deg)")
+                f" {label} phase {expected:.2f} deg (tolerance {tolerance_deg:g} deg)")
     return None
 
 

@@ -101,3 +101,121 @@ The VG2 node was meant to carry 50 pF. An AC run of the two thick-oxide MOS
 capacitors gave 11.6 pF, not the 25 pF assumed, so the node had 37 pF and 33 mV of
 carrier ripple at tt. Four MOS capacitors (23 pF) and two 82 um MIMs (27 pF) now give
 50 pF, and the ripple is 24 mV.
+
+Test-mode detector, second design
+---------------------------------
+
+The second design compares RFOUT with an envelope-scaled replica of the
+drive, so that both limiters see the same amplitude and edge rate and their
+amplitude-dependent delays cancel. The blocks are:
+
+- det_replica: two centring inverters from the predriver output, an enable
+  gate, a phase split (inverter and always-on pass gate), skewed switch drivers
+  and a half bridge from VENV (transmission gate up, NMOS down), each switch
+  behind about 700 ohm of res_high_po
+- det_limiter: 90 fF MIM tap, low-threshold input stage with a 4.3 kohm
+  self-bias resistor, three further inverters; two identical copies
+- det_xor: true and complement of each input from matched inverter and pass
+  gate, an AOI22 that drives the filter resistor directly
+- det_filter: 3 kohm and 0.5 pF, 1 kohm and 0.5 pF, then a T-switch into a
+  5 pF hold capacitor whose middle node follows TEST while held
+- det_buffer: thick-oxide PMOS pair with a degeneration resistor between the
+  sources, NMOS common-source second stage, Miller compensation, bias from a
+  res_high_po switched by ROUTE, about 275 uA from VDDH at tt
+
+Each feedback loop carries a Tian probe pair (a zero-volt source in series and
+a zero current source), which det_stability drives and every other bench
+leaves at zero.
+
+We met the following failures on the way, in the order we met them.
+
+Limiter delay against amplitude. With a 100 kohm self-bias resistor the
+limiter's delay moved 27 deg between the 0.24 V and 1.0 V taps (k of 8.6 deg V
+in a block run at tt), because the first two stages pass from a slow linear
+range into hard switching. A 4.3 kohm resistor makes the input stage a
+wideband shunt-feedback amplifier, and the 90 fF tap keeps the gate amplitude
+above its slope-limited range. det_blocks now prints k = 1.41 deg V over the
+range and 1.86 deg V between 0.24 and 0.27 V (tt).
+
+Replica loaded by the limiter. The limiter's input is now a low impedance, so
+a 2 kohm replica saw the whole 90 fF tap as load, gave 190 ps edges, half the
+expected swing and a duty cycle of 58 to 72 %. The bridge resistors went to
+about 700 ohm and the switches to 16 to 32 um. The two halves of the
+transmission gate also turned on 30 ps apart, because the inverter of the
+phase split carried three times the load of the pass gate; this moved the
+rising edge by 15 deg with the envelope. After resizing the split, the
+reference limiter's phase moves 4.3 deg from 0.5 to 1.8 V against 4.4 deg for
+the signal limiter (det_blocks, tt), and the phase at the XOR inputs follows
+the output phase within 0.2 deg in det_track at tt. The duty cycle is still
+54.0 to 54.5 % against 50 +- 1 %: the falling edge starts late because the
+pull-down driver turns on slowly.
+
+Buffer polarity and slewing. The first buffer had its pair the wrong way round
+and railed. Once fixed, det_start overshot by 24 deg at 150 ns: the Miller
+capacitor slewed at about 22 V/us while the output current source could only
+slew the 20 pF tester load at 10 V/us, so the first stage saturated. The tail
+sources now carry the bias current only, the degeneration resistor is halved
+and the output source is twelve times the bias. Start-up is 175 ns at tt, the
+buffer's margin 77 deg and its loop gain 69 dB.
+
+XOR slope. The XOR has no hold input any more, since the T-switch after the
+filter keeps its charge and leakage off the held node. Three XOR structures
+were tried:
+
+- an AOI22 with one-inverter complements into a large output inverter lost
+  every pulse narrower than about 100 ps at tt
+- a pass-gate selector with a two-inverter output read 0 deg below 75 deg and
+  180 deg above 120 deg, because each of its three cascaded nodes had 50 to
+  100 ps edges
+- an AOI22 driving the filter resistor directly, with matched true and
+  complement inputs, reads with a slope of 1.12 from ideal 30 ps inputs, but
+  1.46 from the limiters (det_blocks, tt, phase steps of 45 to 135 deg) and
+  about 1.8 near 80 deg in the macro
+
+A run at 244 MHz reads with a slope of 1.01, so the excess is dynamic: pulses
+of either sign narrower than about 100 ps lose area in the series stacks. The
+XOR slope is the main term of the tracking error at tt and stays open.
+
+Operating phase over corners. Without centring the XOR sat at 28 to 33 deg at
+tt. Two inverters in the replica brought it to 88 to 93 deg at tt, but the
+replica's gate delays and its RC moved it to 140 to 148 deg at both ss corners
+and 64 to 71 deg at ff_cold. A res_high_po and MIM delay in place of the
+inverters moved more with the corners, not less. Faster centring inverters put
+it at 75 to 80 deg at tt and 115 to 119 deg at ss_hot.
+
+Channel match at ss_hot. At ss_hot the phase at the XOR inputs moves 3.3 deg
+the wrong way while the output phase moves 6.0 deg, so the channels no longer
+cancel there. The transmission gate of the replica is weakest at 1.62 V, where
+both its halves have little overdrive at mid-envelope, and the gate skew that
+was balanced at tt opens again. This is open.
+
+Hold. The T-switch keeps the held node in place: det_hold reads a droop of
+0.005 deg over 1 ms at tt and 0.010 deg at ss_cold, with the XOR output at the
+far rail. The hold step is 0.19 to 0.22 deg; it is not part of the droop row.
+A first det_hold record at ss_hot was refused by its post script because
+wrdata printed two equal time stamps with seven digits; the deck now prints
+twelve.
+
+Limiter loop at ff_cold. det_stability reads 63 deg for the signal limiter's
+self-bias loop at tt and 70 deg at both ss corners, but 10 deg at ff_cold.
+There the return ratio reads 3.5 dB at -180 deg from low frequency up to
+300 MHz, which a self-biased inverter should not show, so either the loop or
+its break is not yet understood. This is open.
+
+The figures below are from the schematic, one run each, with no mismatch
+samples (`signoff sim` at the corner named).
+
+=================================  ======  ======  =======  =======
+Figure                             tt      ss_hot  ss_cold  ff_cold
+=================================  ======  ======  =======  =======
+det_track.track_err_deg            3.68    none    none     0.68
+det_track.xor_phase_deg (1.8 V)    80.3    115.1   122.3    60.1
+det_track.ripple_deg               0.50    1.31    1.54     0.44
+det_start.startup_ns               180     none    none     128
+det_stability.phase_margin_deg     63.2    70.1    69.6     10.1
+det_stability.pm_buffer_deg        77.0    77.1    81.6     76.8
+det_hold.droop_deg                 0.001   0.010   0.010    0.0003
+=================================  ======  ======  =======  =======
+
+det_blocks at tt prints a replica duty cycle of 54.0 to 54.75 %, a limiter k of
+1.41 deg V (1.86 deg V between 0.24 and 0.27 V) and an XOR slope of 1.46.

@@ -1,21 +1,38 @@
-* two-section RC filter from the XOR to the TEST pin, with the route switch
-.subckt det_filter in test route vdd vss
+* two-section RC filter from the XOR, with a T-switch into the hold capacitor
+.subckt det_filter in hold held test vdd vss
 
 * FIRST SECTION
-* 5 kohm and 1 pF, 5 ns; the resistor is kept well above the XOR's output resistance
-xr1 in f1 vss sky130_fd_pr__res_high_po w=1 l=14.2
-xc1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 3 kohm and 0.5 pF; the XOR drives the resistor directly
+xr1 in f1 vss sky130_fd_pr__res_high_po w=1 l=6.8
+xc1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * SECOND SECTION
-* 2 kohm into 0.5 pF plus the 2 pF TEST load, 5 ns when routed
-xr2 f1 f2 vss sky130_fd_pr__res_high_po w=1 l=5
-xc2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* 1 kohm into 0.5 pF and, through the T-switch, the hold capacitor
+xr2 f1 f2 vss sky130_fd_pr__res_high_po w=1 l=2.15
+xc2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* ROUTE SWITCH
-xprn routen route vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xnrn routen route vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* At ss and 1.62 V both devices are near threshold at mid-rail, so the gate is made
-* wide enough to keep its resistance near 6 kohm there (about 400 ohm at tt).
-xnrt test route f2 vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xprt test routen f2 vdd sky130_fd_pr__pfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* HOLD CONTROL
+xph1 trk hold vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnh1 trk hold vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph2 hld trk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnh2 hld trk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* T-SWITCH
+* While held, the middle node follows the buffer output, so the series switch
+* next to the hold capacitor sees no voltage and passes neither the filter's
+* leakage nor the charge left on the filter side at the hold instant.
+xns1 f2 trk mid vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps1 f2 hld mid vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xns2 mid trk held vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xps2 mid hld held vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xns3 mid hld test vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps3 mid trk test vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* HOLD CAPACITOR
+* 5 pF
+xch held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* estimated wire load
+cwmid mid vss 2f
+cwheld held vss 3f
 .ends det_filter

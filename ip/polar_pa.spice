@@ -7,8 +7,10 @@ xcore drv g1 drain vg2 vdd vddh vss pa_core
 xload drain venv rfout vss pa_load
 
 * TEST-MODE DETECTOR
+xrep drv venv det_en rep vdd vss det_replica
 xlimsig rfout sig det_en vdd vss det_limiter
-xlimref g1 ref det_en vdd vss det_limiter
-xxor sig ref hold xor vdd vss det_xor
-xfilt xor test route vdd vss det_filter
+xlimref rep ref det_en vdd vss det_limiter
+xxor sig ref xor vdd vss det_xor
+xfilt xor hold held test vdd vss det_filter
+xbuf held test route vdd vddh vss det_buffer
 .ends polar_pa

@@ -27,18 +27,22 @@ def write_track(path, phases=(-90.0, -85.0), readings=(80.0, 86.0), detector_pha
     high = time >= 146e-9
     level = np.where(high, 1.8, 0.5)
     output = np.radians(np.where(high, phases[1], phases[0]))
-    # gate phase chosen so that RFOUT sits detector_phase from the gate at 1.8 V
-    gate = np.radians(phases[1] - detector_phase)
+    # The signal input follows RFOUT; the reference is placed so that the
+    # signal sits detector_phase from it at 1.8 V.
+    reference = np.radians(phases[1] - detector_phase)
     ripple = np.where(high, ripples[1], ripples[0]) * VDD / 180 / 2
     reading = np.where(high, readings[1], readings[0]) * VDD / 180
+    filtered = reading + ripple * np.sin(2 * OMEGA * time)
     columns = {
         "rfin_src": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time))),
         "rfout": 10 ** (gain_db / 20) * level / 1.8 * np.sin(OMEGA * time + output),
         "venv": level,
         "vdd": np.full_like(time, VDD),
-        "test": reading + ripple * np.sin(2 * OMEGA * time),
+        "test": reading,
         "hold": np.zeros_like(time),
-        "g1": VDD / 2 * (1 + np.sin(OMEGA * time + gate)),
+        "xor_sig": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time + output))),
+        "xor_ref": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time + reference))),
+        "filter": filtered,
     }
     return write_record(path, time, columns)
 
@@ -48,11 +52,12 @@ def test_tracking_error_known_answer(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["phase_change_deg"] == pytest.approx(5.0, abs=0.2)
     assert figures["track_err_deg"] == pytest.approx(1.0, abs=0.2)
-    assert figures["xor_phase_deg"] == pytest.approx(86.0, abs=0.01)
+    assert figures["xor_phase_deg"] == pytest.approx(90.0, abs=0.2)
+    assert figures["xor_phase_0v5_deg"] == pytest.approx(85.0, abs=0.2)
 
 
 def test_tracking_follows_the_side_of_the_fold(tmp_path):
-    # with RFOUT lagging the gate, the reading falls as the output phase rises
+    # with the signal lagging the reference, the reading falls as the output phase rises
     path = write_track(tmp_path / "det_track.dat", readings=(86.0, 80.0), detector_phase=-90.0)
     _, figures = run_post(TRACK, path)
     assert figures["track_err_deg"] == pytest.approx(1.0, abs=0.2)
@@ -71,7 +76,7 @@ def test_dead_detector_prints_no_tracking_error(tmp_path):
     path = write_track(tmp_path / "det_track.dat", readings=(2.0, 7.0))
     result, figures = run_post(TRACK, path)
     assert "track_err_deg" not in figures
-    assert "M1-gate-to-RFOUT" in result.stdout
+    assert "XOR-input" in result.stdout
 
 
 def test_dead_pa_prints_no_tracking_error(tmp_path):
@@ -104,8 +109,9 @@ def write_start(path, tau=8e-9, final_deg=90.0, gain_db=0.0, enable=20.2e-9):
         "vdd": np.full_like(time, VDD),
         "test": reading * VDD / 180,
         "det_en": np.where(time > enable, VDD, 0.0),
-        # RFOUT leads the gate by 90 deg, which a working detector reads
-        "g1": VDD / 2 * (1 + np.sin(OMEGA * time - math.pi / 2)),
+        # the XOR inputs sit 90 deg apart, which a working detector reads
+        "xor_sig": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time))),
+        "xor_ref": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time - math.pi / 2))),
     }
     return write_record(path, time, columns)
 
@@ -126,7 +132,7 @@ def test_startup_still_moving_prints_nothing(tmp_path):
 def test_startup_of_a_dead_detector_prints_nothing(tmp_path):
     result, figures = run_post(START, write_start(tmp_path / "det_start.dat", final_deg=5.0))
     assert "startup_ns" not in figures
-    assert "M1-gate-to-RFOUT" in result.stdout
+    assert "XOR-input" in result.stdout
 
 
 def test_startup_dead_pa_prints_nothing(tmp_path):
