@@ -199,8 +199,10 @@ twelve.
 Limiter loop at ff_cold. det_stability reads 63 deg for the signal limiter's
 self-bias loop at tt and 70 deg at both ss corners, but 10 deg at ff_cold.
 There the return ratio reads 3.5 dB at -180 deg from low frequency up to
-300 MHz, which a self-biased inverter should not show, so either the loop or
-its break is not yet understood. This is open.
+300 MHz, and at tt it reads 0.52 at 0 deg at 10 MHz. A DC sweep of the input
+stage with its gate forced gives a gain of about -11 at its trip point at tt,
+so the probe does not yet read the loop it breaks. The Tian formula itself
+gave the analytic margin (52.1 deg) on a two-pole test loop. This is open.
 
 The figures below are from the schematic, one run each, with no mismatch
 samples (`signoff sim` at the corner named).
