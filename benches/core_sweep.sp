@@ -2,8 +2,10 @@
 .include $ROOT/ip/pa_predriver.spice
 .include $ROOT/ip/pa_load.spice
 .include $ROOT/ip/ind_q10.spice
+.include $ROOT/ip/det_replica.spice
 .include $ROOT/ip/det_limiter.spice
 .include $ROOT/ip/det_xor.spice
 .include $ROOT/ip/det_filter.spice
+.include $ROOT/ip/det_buffer.spice
 .include $ROOT/benches/envelope_sweep.inc
 .end

@@ -11,13 +11,12 @@ FINAL_END_NS = 260.0          # the final reading is the last WINDOW_PERIODS per
 STEADY_NS = 40.0              # the reading must already be final this long before the end
 WINDOW_PERIODS = 12
 BAND_DEG = 0.5
-EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
 
-COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en", "g1"]
+COLUMNS = ["rfin_src", "rfout", "vdd", "test", "det_en", "xor_sig", "xor_ref"]
 
 
 def parse_arguments(argv):
-    return rfmeas.argument_parser("det_start", EXPECT_AMP_1V8).parse_args(argv)
+    return rfmeas.argument_parser("det_start").parse_args(argv)
 
 
 def enable_time(time, det_en, vdd):
@@ -34,9 +33,8 @@ def measure(data, arguments):
     start = rfmeas.window_ending(FINAL_END_NS, WINDOW_PERIODS)
     vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
     output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
-    gate = rfmeas.fundamental(time, data["g1"], start, WINDOW_PERIODS)
-    if abs(gate) < 1e-3:
-        raise MeasurementError("no drive at M1's gate in the final window")
+    signal = rfmeas.fundamental(time, data["xor_sig"], start, WINDOW_PERIODS)
+    reference = rfmeas.fundamental(time, data["xor_ref"], start, WINDOW_PERIODS)
 
     enabled = enable_time(time, data["det_en"], vdd)
     final = rfmeas.reading_deg(time, data["test"], data["vdd"], start, WINDOW_PERIODS)
@@ -50,7 +48,9 @@ def measure(data, arguments):
     if note:
         notes.append(f"final window: {note}")
     # A detector that never toggles also settles, so its final reading must be real.
-    mismatch = rfmeas.reading_mismatch(final, output, gate)
+    mismatch = (rfmeas.reading_mismatch(final, signal, reference, label="XOR-input")
+                if min(abs(signal), abs(reference)) > 1e-3
+                else "an XOR input does not toggle in the final window")
     if mismatch:
         notes.append(mismatch)
     if outside.size and time[outside[-1]] > (FINAL_END_NS - STEADY_NS) * 1e-9:

@@ -9,7 +9,6 @@ LEVELS = "0.0,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6,1.7,1.8"
 DWELL_NS = 10.0
 START_NS = 0.0
 WINDOW_PERIODS = 12
-EXPECT_AMP_1V8 = 1.18        # V peak at RFOUT, 11.4 dBm
 VENV_TOLERANCE_MV = 30.0
 REFERENCE_LEVEL = 1.8
 LOW_LEVEL = 0.5
@@ -39,7 +38,7 @@ def parse_levels(text):
 
 
 def parse_arguments(argv):
-    parser = rfmeas.argument_parser("pa_sweep", EXPECT_AMP_1V8)
+    parser = rfmeas.argument_parser("pa_sweep")
     parser.add_argument("--levels", default=LEVELS,
                         help="envelope levels in V, one dwell each, in order")
     parser.add_argument("--dwell-ns", type=float, default=DWELL_NS)

@@ -20,7 +20,6 @@ SETTLE_BAND_DB = 1.0
 PRE_HOLD_END_NS = 660.0       # hold is asserted at about 670 ns
 HELD_END_NS = 780.0           # after the envelope has moved back to 1.8 V
 WINDOW_PERIODS = 12
-EXPECT_AMP_1V8 = 1.0          # V peak at RFOUT
 VENV_TOLERANCE_MV = 30.0
 HOLD_DRIFT_DEG = 0.5          # held reading while the envelope moves
 
@@ -28,7 +27,7 @@ COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "hold", "g1"]
 
 
 def parse_arguments(argv):
-    return rfmeas.argument_parser("polar_run", EXPECT_AMP_1V8).parse_args(argv)
+    return rfmeas.argument_parser("polar_run").parse_args(argv)
 
 
 def window_start(end_ns):
