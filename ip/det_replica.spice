@@ -1,20 +1,17 @@
 * envelope-scaled replica of the drive for the detector's reference limiter
 .subckt det_replica ck venv en out vdd vss
 
-* CENTRING DELAY
-* Two inverters from the predriver output. Without them the reference sits
-* about 30 deg from RFOUT at the XOR; with them the comparison is near 90 deg.
-xpd1 ck1 ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnd1 ck1 ck vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpd2 ckd ck1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnd2 ckd ck1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
 * ENABLE
-* CK gated by EN; the bridge holds its output low while disabled
-xpc1 c ckd vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc2 c en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc1 c ckd nc vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc2 nc en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CK gated by EN; the bridge holds its output low while disabled. The gate
+* takes CK straight from the predriver output. The replica's own three gate
+* delays and the bridge RC then put the XOR near 90 deg at tt, and they slow
+* at the ss corners as the PA's gate-to-RFOUT phase falls behind.
+* The pull-up is doubled so that the split's load does not stretch C's rising
+* edge; at 4 um the replica's duty cycle was 62 % at tt in the macro.
+xpc1 c ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xpc2 c en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnc1 c ck nc vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xnc2 nc en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PHASE SPLIT
 * The inverter and the always-on pass gate have about equal delay, so the two
