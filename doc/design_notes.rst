@@ -627,8 +627,7 @@ The second design compares RFOUT with an envelope-scaled replica of the
 drive, so that both limiters see the same amplitude and edge rate and their
 amplitude-dependent delays cancel. The blocks are:
 
-- det_replica: two centring inverters from the predriver output, an enable
-  gate, a phase split (inverter and always-on pass gate), skewed switch drivers
+- det_replica: an enable gate fed from the predriver output, a phase split (inverter and always-on pass gate), skewed switch drivers
   and a half bridge from VENV (transmission gate up, NMOS down), each switch
   behind about 700 ohm of res_high_po
 - det_limiter: 90 fF MIM tap, low-threshold input stage with a 4.3 kohm
@@ -722,8 +721,9 @@ stage with its gate forced gives a gain of about -11 at its trip point at tt,
 so the probe does not yet read the loop it breaks. The Tian formula itself
 gave the analytic margin (52.1 deg) on a two-pole test loop. This is open.
 
-The figures below are from the schematic, one run each, with no mismatch
-samples (`signoff sim` at the corner named).
+The figures below were taken on the load before the high-pass match, from the
+schematic, one run each, with no mismatch samples (`signoff sim` at the corner
+named). "Detector on the high-pass load" gives the current ones.
 
 =================================  ======  ======  =======  =======
 Figure                             tt      ss_hot  ss_cold  ff_cold
@@ -739,3 +739,124 @@ det_hold.droop_deg                 0.001   0.010   0.010    0.0003
 
 det_blocks at tt prints a replica duty cycle of 54.0 to 54.75 %, a limiter k of
 1.41 deg V (1.86 deg V between 0.24 and 0.27 V) and an XOR slope of 1.46.
+
+Detector on the high-pass load
+------------------------------
+
+On the high-pass load the second design put the XOR near its fold: 159 deg at
+tt, 161 at ss_hot, 147 at ss_cold and 117 at ff_cold (det_track, schematic,
+before the change below). The AOI22 lost its narrow low pulses there, and the
+test readings at tt were 127 and 200 deg, 33 and 40 deg from the XOR-input
+phase.
+
+Re-centring. Scratch runs of the macro (schematic, the det_track drive and
+supplies, phases of each node from 12 periods at 0.5 and 1.8 V) showed where
+the phase goes at tt:
+
+- RFOUT lags the predriver output by 50 deg (gate driver and load)
+- the replica output lagged the predriver output by 210 deg, about 70 of them
+  in the two centring inverters
+- the two limiters lag their inputs by 110 to 117 deg each
+
+We removed the centring inverters, so the enable gate now takes CK straight
+from the predriver output, and the replica's three gates and its bridge RC
+give a lag of 137 deg at tt. Both channels now hold only gate stages and the
+limiters. At the ss corners RFOUT falls behind M1's gate (gate-to-RFOUT 156 to
+161 deg at ss_hot against 172 to 175 deg at tt), which takes back part of the
+replica's extra delay, and the XOR-input phase spans 57 to 110 deg over the
+four corners (table below). The least margin to the 45 to 135 deg range is 12 deg at
+ff_cold.
+
+Replica duty cycle. In the macro the replica's duty cycle was 62 % at tt and
+80 % at ss_hot (scratch runs, share of the period above the waveform's mean).
+The enable NAND's 4 um pull-up rose slowly into the phase split, and every
+later stage widened the error. The NAND now has 8 um pull-ups and 10 um
+pull-downs. The replica reads 54 % at tt and 61 % at ss_hot in the macro, and
+det_blocks prints 51 % at both envelopes from its symmetric clock (the
+predriver output itself is at 52 % at tt and 54.5 % at ss_hot).
+
+Readings at the ss corners. A digital XOR of the thresholded limiter outputs
+reads within 2 deg of the XOR-input phase at ss_hot and ss_cold, and so do the
+true and complement inputs of the AOI22, so the limiters toggle and carry the
+phase. The AOI22's own output does not: at 1.8 V its mean reads 27 deg high at
+ss_hot and 35 deg high at ss_cold (scratch runs). At ss_cold the limiter
+outputs take about 60 ps to swing, and the pass-gate copies rise in about
+100 ps with a step near 0.5 V where the NMOS half stops conducting. True and
+complement of each input then overlap for 8 to 10 % of the period, and while
+both are low the gate is forced high. The signal limiter's duty cycle also
+falls to 40 to 43 % at 0.5 V at the ss corners (46 % at tt), so the XOR's
+pulses on one edge are narrower than on the other, and the error changes with
+the envelope. In det_track the 1.8 V readings now lie 20.5 deg (ss_cold) and
+22.0 deg (ss_hot) from the XOR-input phase, just outside the 20 deg check, so
+no figure is printed. Four changes were tried in scratch runs (schematic, XOR
+output mean against XOR-input phase at 0.5 and 1.8 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt (deg)
+     - ss_hot (deg)
+     - ss_cold (deg)
+   * - none (adopted design)
+     - -2.5, +0.9
+     - +12.2, +26.4
+     - +12.1, +34.8
+   * - AOI22 pull-downs 8 um
+     - not run
+     - -17.0, +5.3
+     - -18.2, +20.1
+   * - pull-downs 8 um, limiter stage 3 in lvt devices
+     - -20.6, -18.9
+     - -9.7, +6.8
+     - -4.9, +20.4
+   * - as above, pass gates 6 and 12 um
+     - -21.6, -19.8
+     - not run
+     - -8.2, +18.9
+   * - AOI22 pull-downs 6 um
+     - -12.3, -9.8
+     - -1.6, +17.0
+     - -4.3, +27.7
+
+Every sizing that pulls the ss corners in pushes tt and ff_cold low (-19 deg
+at ff_cold with 8 um pull-downs and the lvt stage), because the balance between the series
+stacks moves with the corner. None was adopted. The pass-gate copy is the weak
+part, so the next step is a limiter with a differential last stage that gives
+true and complement from matched inverters.
+
+Tracking at tt and ff_cold. At tt the reference limiter's delay falls by
+5.9 deg from the 0.5 V to the 1.8 V replica while the signal limiter's stays
+within 0.2 deg, so the reference advances 4.3 deg against 2.3 deg for RFOUT
+(scratch run). det_track reads a tracking error of 3.34 deg there (schematic).
+At ff_cold the signal limiter's delay grows 4.8 deg with the envelope while
+the reference limiter's falls 2.6 deg, and the XOR-input phase moves 4.3 deg
+the wrong way (6.89 deg of error). The XOR slope in det_blocks is unchanged at
+1.46.
+
+The figures below are from ``signoff sim signoff/polar_pa.toml BENCH --corner C``,
+one run each with no mismatch samples unless stated.
+
+=====================================  ======  ======  =======  =======
+Figure                                 tt      ss_hot  ss_cold  ff_cold
+=====================================  ======  ======  =======  =======
+det_track.xor_phase_deg (1.8 V, sch.)  83.3    104.2   109.8    57.4
+det_track.xor_phase_0v5_deg (sch.)     85.1    96.8    103.0    61.7
+det_track.track_err_deg (sch.)         3.34    none    none     6.89
+det_start.startup_ns (extracted)       186     none    none     130
+=====================================  ======  ======  =======  =======
+
+det_blocks at tt (schematic) prints a replica duty cycle of 51 % at every
+envelope, a reference phase change of 5.1 deg, a limiter k of 1.41 deg V and
+an XOR slope of 1.46.
+
+With ten mismatch samples at tt on the extracted core
+(``signoff sim signoff/polar_pa.toml det_track --corner tt``) the tracking
+error is 0.89 to 2.22 deg in five samples and 11.5 to 12.6 deg in the other
+five. The XOR-input phase is 75.4 to 79.0 deg at 1.8 V in every sample, and
+the 1.8 V readings stay within 3 deg of it. In the five failing samples the
+0.5 V reading lies 6.1 to 8.5 deg above the XOR-input phase (85.3 to 89.8 deg).
+The cause has not been found yet. At ss_hot det_start shows the test pin
+slewing at about 0.9 deg/ns to 115 deg at 160 ns and settling back to
+99.6 deg only by 250 ns (extracted), so the 0.5 V reading of det_track may
+still be settling at 130 ns in these samples, but this has not been checked.

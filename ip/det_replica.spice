@@ -4,8 +4,8 @@
 * ENABLE
 * CK gated by EN; the bridge holds its output low while disabled. The gate
 * takes CK straight from the predriver output. The replica's own three gate
-* delays and the bridge RC then put the XOR near 90 deg at tt, and they slow
-* at the ss corners as the PA's gate-to-RFOUT phase falls behind.
+* delays and the bridge RC then put the XOR near 85 deg at tt on the
+* high-pass load.
 * The pull-up is doubled so that the split's load does not stretch C's rising
 * edge; at 4 um the replica's duty cycle was 62 % at tt in the macro.
 xpc1 c ck vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
