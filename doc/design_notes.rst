@@ -856,7 +856,28 @@ error is 0.89 to 2.22 deg in five samples and 11.5 to 12.6 deg in the other
 five. The XOR-input phase is 75.4 to 79.0 deg at 1.8 V in every sample, and
 the 1.8 V readings stay within 3 deg of it. In the five failing samples the
 0.5 V reading lies 6.1 to 8.5 deg above the XOR-input phase (85.3 to 89.8 deg).
-The cause has not been found yet. At ss_hot det_start shows the test pin
-slewing at about 0.9 deg/ns to 115 deg at 160 ns and settling back to
-99.6 deg only by 250 ns (extracted), so the 0.5 V reading of det_track may
-still be settling at 130 ns in these samples, but this has not been checked.
+The detector is on from the operating point in det_track, and mismatch decides
+at which rail the XOR output starts. In the failing samples the test pin
+starts at 179 deg, against 9 deg in the passing ones, and it has not settled
+when the 0.5 V reading is held at 130 ns. In sample 2 the filter node is
+3.4 deg and the test pin 10.0 deg above the XOR-input phase at 130 ns, and
+the filter node still falls by about 0.5 deg every 20 ns at the end of the
+1.8 V state. In sample 1, which starts low, the test pin is 5.8 deg below the
+XOR-input phase at 130 ns and the filter node is flat within 0.5 deg from
+160 ns on. Both the filter node and, further behind it, the test pin settle
+too slowly from the far rail.
+
+A 2 pF hold capacitor in place of the 5 pF one made every sample worse (4.2 to
+13.0 deg over ten samples at tt, det_track on the schematic in a scratch
+copy), because the larger hold step lands in the held 0.5 V reading. It was
+not kept.
+
+polar_run on the extracted core reads an M1-gate-to-RFOUT phase of 169.4 deg
+at tt and 150.2 deg at ss_hot, with test readings of 80.8 and 118.2 deg. The
+post script compares the reading with the gate-to-RFOUT phase and withholds
+pm_err_deg at both corners (-88.5 and -31.9 deg, tolerance 20 deg). The
+five phase windows span 2.26 deg at tt and 3.76 deg at ss_hot, and the
+settling time is 1.64 ns at both. On the high-pass load the gate-to-RFOUT
+phase sits 3 to 30 deg from the XOR's fold at 180 deg, so a detector centred
+near 90 deg cannot also read within 20 deg of it. The check was not changed.
+At ss_hot the held reading also moved 1.50 deg against 0.5 deg.
