@@ -786,10 +786,15 @@ complement of each input then overlap for 8 to 10 % of the period, and while
 both are low the gate is forced high. The signal limiter's duty cycle also
 falls to 40 to 43 % at 0.5 V at the ss corners (46 % at tt), so the XOR's
 pulses on one edge are narrower than on the other, and the error changes with
-the envelope. In det_track the 1.8 V readings now lie 20.5 deg (ss_cold) and
-22.0 deg (ss_hot) from the XOR-input phase, just outside the 20 deg check, so
-no figure is printed. Four changes were tried in scratch runs (schematic, XOR
-output mean against XOR-input phase at 0.5 and 1.8 V):
+the envelope. In a scratch run at ss_cold with the lvt pass gates of the last
+row below, the AOI22's output falls only to 0.70 and 0.95 V in its two low
+pulses at 1.8 V (65 and 90 ps long), against 0.13 and 0.53 V at 0.5 V, and the
+first filter node sits at 1.20 V against 0.80 V. On the schematic the
+1.8 V readings lie 20.5 deg (ss_cold) and 22.0 deg (ss_hot) from the XOR-input
+phase, just outside the 20 deg check, so no figure is printed. On the extracted
+core the readings pass the check and the tracking error is 22.8 deg at ss_hot
+and 13.7 deg at ss_cold. Six changes were tried in scratch runs (schematic,
+XOR output mean against XOR-input phase at 0.5 and 1.8 V):
 
 .. list-table::
    :header-rows: 1
@@ -818,12 +823,28 @@ output mean against XOR-input phase at 0.5 and 1.8 V):
      - -12.3, -9.8
      - -1.6, +17.0
      - -4.3, +27.7
+   * - AOI22 pull-downs in lvt devices, 4 um
+     - -8.5, -5.7
+     - +0.6, +16.7
+     - -6.5, +20.3
+   * - pass gates in lvt devices (NMOS 4 um, PMOS 8 um at 0.35 um)
+     - -3.4, +0.4
+     - +9.6, +26.1
+     - +1.5, +32.3
 
 Every sizing that pulls the ss corners in pushes tt and ff_cold low (-19 deg
 at ff_cold with 8 um pull-downs and the lvt stage), because the balance between the series
-stacks moves with the corner. None was adopted. The pass-gate copy is the weak
-part, so the next step is a limiter with a differential last stage that gives
-true and complement from matched inverters.
+stacks moves with the corner, and the lvt pass gates leave the 1.8 V error
+where it was. None was adopted. The error grows with the envelope at both ss
+corners while the XOR-input phase moves by only 7 deg, so the next step is to
+find what else changes at the XOR between the two states, before the gate is
+redrawn (for example with true and complement from a differential last
+limiter stage).
+
+Centring delay by load. A 20 fF MIM on the enable gate's output, meant to
+move the XOR 10 deg up, moved it 13 deg at tt, 8 deg at ff_cold and 27 to
+36 deg at ss_cold, and raised the replica's duty cycle to 56 % at tt and 67 to
+69 % at ss_cold (scratch runs, schematic). It was not kept.
 
 Tracking at tt and ff_cold. At tt the reference limiter's delay falls by
 5.9 deg from the 0.5 V to the 1.8 V replica while the signal limiter's stays
@@ -837,14 +858,20 @@ the wrong way (6.89 deg of error). The XOR slope in det_blocks is unchanged at
 The figures below are from ``signoff sim signoff/polar_pa.toml BENCH --corner C``,
 one run each with no mismatch samples unless stated.
 
-=====================================  ======  ======  =======  =======
-Figure                                 tt      ss_hot  ss_cold  ff_cold
-=====================================  ======  ======  =======  =======
-det_track.xor_phase_deg (1.8 V, sch.)  83.3    104.2   109.8    57.4
-det_track.xor_phase_0v5_deg (sch.)     85.1    96.8    103.0    61.7
-det_track.track_err_deg (sch.)         3.34    none    none     6.89
-det_start.startup_ns (extracted)       186     none    none     130
-=====================================  ======  ======  =======  =======
+=======================================  ======  ======  =======  =======
+Figure                                   tt      ss_hot  ss_cold  ff_cold
+=======================================  ======  ======  =======  =======
+det_track.xor_phase_deg (1.8 V, sch.)    83.3    104.2   109.8    57.4
+det_track.xor_phase_0v5_deg (sch.)       85.1    96.8    103.0    61.7
+det_track.track_err_deg (sch.)           3.34    none    none     6.89
+det_track.xor_phase_deg (1.8 V, extr.)   77.1    94.7    100.3    53.2
+det_track.xor_phase_0v5_deg (extr.)      79.1    89.3    94.2     57.7
+det_track.track_err_deg (extr.)          2.21    22.76   13.67    6.41
+det_start.startup_ns (extracted)         186     none    none     130
+=======================================  ======  ======  =======  =======
+
+On the extracted core the XOR sits 6 to 9 deg lower than on the schematic, so
+the least margin to the 45 to 135 deg range is 8 deg, at ff_cold.
 
 det_blocks at tt (schematic) prints a replica duty cycle of 51 % at every
 envelope, a reference phase change of 5.1 deg, a limiter k of 1.41 deg V and
