@@ -764,14 +764,15 @@ give a lag of 137 deg at tt. Both channels now hold only gate stages and the
 limiters. At the ss corners RFOUT falls behind M1's gate (gate-to-RFOUT 156 to
 161 deg at ss_hot against 172 to 175 deg at tt), which takes back part of the
 replica's extra delay, and the XOR-input phase spans 57 to 110 deg over the
-four corners (table below). The least margin to the 45 to 135 deg range is 12 deg at
-ff_cold.
+four corners on the schematic (table below). The least margin to the 45 to
+135 deg range is 12 deg at ff_cold on the schematic.
 
 Replica duty cycle. In the macro the replica's duty cycle was 62 % at tt and
-80 % at ss_hot (scratch runs, share of the period above the waveform's mean).
+80 % at ss_hot (scratch runs, share of the period above half its swing).
 The enable NAND's 4 um pull-up rose slowly into the phase split, and every
 later stage widened the error. The NAND now has 8 um pull-ups and 10 um
-pull-downs. The replica reads 54 % at tt and 61 % at ss_hot in the macro, and
+pull-downs. The replica now reads 54 % at tt and 61 % at ss_hot in the macro
+(share above its mean, as det_blocks counts it), and
 det_blocks prints 51 % at both envelopes from its symmetric clock (the
 predriver output itself is at 52 % at tt and 54.5 % at ss_hot).
 
