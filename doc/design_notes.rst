@@ -627,8 +627,7 @@ The second design compares RFOUT with an envelope-scaled replica of the
 drive, so that both limiters see the same amplitude and edge rate and their
 amplitude-dependent delays cancel. The blocks are:
 
-- det_replica: two centring inverters from the predriver output, an enable
-  gate, a phase split (inverter and always-on pass gate), skewed switch drivers
+- det_replica: an enable gate fed from the predriver output, a phase split (inverter and always-on pass gate), skewed switch drivers
   and a half bridge from VENV (transmission gate up, NMOS down), each switch
   behind about 700 ohm of res_high_po
 - det_limiter: 90 fF MIM tap, low-threshold input stage with a 4.3 kohm
@@ -722,8 +721,9 @@ stage with its gate forced gives a gain of about -11 at its trip point at tt,
 so the probe does not yet read the loop it breaks. The Tian formula itself
 gave the analytic margin (52.1 deg) on a two-pole test loop. This is open.
 
-The figures below are from the schematic, one run each, with no mismatch
-samples (`signoff sim` at the corner named).
+The figures below were taken on the load before the high-pass match, from the
+schematic, one run each, with no mismatch samples (`signoff sim` at the corner
+named). "Detector on the high-pass load" gives the current ones.
 
 =================================  ======  ======  =======  =======
 Figure                             tt      ss_hot  ss_cold  ff_cold
@@ -739,3 +739,173 @@ det_hold.droop_deg                 0.001   0.010   0.010    0.0003
 
 det_blocks at tt prints a replica duty cycle of 54.0 to 54.75 %, a limiter k of
 1.41 deg V (1.86 deg V between 0.24 and 0.27 V) and an XOR slope of 1.46.
+
+Detector on the high-pass load
+------------------------------
+
+On the high-pass load the second design put the XOR near its fold: 159 deg at
+tt, 161 at ss_hot, 147 at ss_cold and 117 at ff_cold (det_track, schematic,
+before the change below). The AOI22 lost its narrow low pulses there, and the
+test readings at tt were 127 and 200 deg, 33 and 40 deg from the XOR-input
+phase.
+
+Re-centring. Scratch runs of the macro (schematic, the det_track drive and
+supplies, phases of each node from 12 periods at 0.5 and 1.8 V) showed where
+the phase goes at tt:
+
+- RFOUT lags the predriver output by 50 deg (gate driver and load)
+- the replica output lagged the predriver output by 210 deg, about 70 of them
+  in the two centring inverters
+- the two limiters lag their inputs by 110 to 117 deg each
+
+We removed the centring inverters, so the enable gate now takes CK straight
+from the predriver output, and the replica's three gates and its bridge RC
+give a lag of 137 deg at tt. Both channels now hold only gate stages and the
+limiters. At the ss corners RFOUT falls behind M1's gate (gate-to-RFOUT 156 to
+161 deg at ss_hot against 172 to 175 deg at tt), which takes back part of the
+replica's extra delay, and the XOR-input phase spans 57 to 110 deg over the
+four corners on the schematic (table below). The least margin to the 45 to
+135 deg range is 12 deg at ff_cold on the schematic.
+
+Replica duty cycle. In the macro the replica's duty cycle was 62 % at tt and
+80 % at ss_hot (scratch runs, share of the period above half its swing).
+The enable NAND's 4 um pull-up rose slowly into the phase split, and every
+later stage widened the error. The NAND now has 8 um pull-ups and 10 um
+pull-downs. The replica now reads 54 % at tt and 61 % at ss_hot in the macro
+(share above its mean, as det_blocks counts it), and
+det_blocks prints 51 % at both envelopes from its symmetric clock (the
+predriver output itself is at 52 % at tt and 54.5 % at ss_hot).
+
+Readings at the ss corners. A digital XOR of the thresholded limiter outputs
+reads within 2 deg of the XOR-input phase at ss_hot and ss_cold, and so do the
+true and complement inputs of the AOI22, so the limiters toggle and carry the
+phase. The AOI22's own output does not: at 1.8 V its mean reads 27 deg high at
+ss_hot and 35 deg high at ss_cold (scratch runs). At ss_cold the limiter
+outputs take about 60 ps to swing, and the pass-gate copies rise in about
+100 ps with a step near 0.5 V where the NMOS half stops conducting. True and
+complement of each input then overlap for 8 to 10 % of the period, and while
+both are low the gate is forced high. The signal limiter's duty cycle also
+falls to 40 to 43 % at 0.5 V at the ss corners (46 % at tt), so the XOR's
+pulses on one edge are narrower than on the other, and the error changes with
+the envelope. In a scratch run at ss_cold with the lvt pass gates of the last
+row below, the AOI22's output falls only to 0.70 and 0.95 V in its two low
+pulses at 1.8 V (65 and 90 ps long), against 0.13 and 0.53 V at 0.5 V, and the
+first filter node sits at 1.20 V against 0.80 V. On the schematic the
+1.8 V readings lie 20.5 deg (ss_cold) and 22.0 deg (ss_hot) from the XOR-input
+phase, just outside the 20 deg check, so no figure is printed. On the extracted
+core the readings pass the check and the tracking error is 22.8 deg at ss_hot
+and 13.7 deg at ss_cold. Six changes were tried in scratch runs (schematic,
+XOR output mean against XOR-input phase at 0.5 and 1.8 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt (deg)
+     - ss_hot (deg)
+     - ss_cold (deg)
+   * - none (adopted design)
+     - -2.5, +0.9
+     - +12.2, +26.4
+     - +12.1, +34.8
+   * - AOI22 pull-downs 8 um
+     - not run
+     - -17.0, +5.3
+     - -18.2, +20.1
+   * - pull-downs 8 um, limiter stage 3 in lvt devices
+     - -20.6, -18.9
+     - -9.7, +6.8
+     - -4.9, +20.4
+   * - as above, pass gates 6 and 12 um
+     - -21.6, -19.8
+     - not run
+     - -8.2, +18.9
+   * - AOI22 pull-downs 6 um
+     - -12.3, -9.8
+     - -1.6, +17.0
+     - -4.3, +27.7
+   * - AOI22 pull-downs in lvt devices, 4 um
+     - -8.5, -5.7
+     - +0.6, +16.7
+     - -6.5, +20.3
+   * - pass gates in lvt devices (NMOS 4 um, PMOS 8 um at 0.35 um)
+     - -3.4, +0.4
+     - +9.6, +26.1
+     - +1.5, +32.3
+
+Every sizing that pulls the ss corners in pushes tt and ff_cold low (-19 deg
+at ff_cold with 8 um pull-downs and the lvt stage), because the balance between the series
+stacks moves with the corner, and the lvt pass gates leave the 1.8 V error
+where it was. None was adopted. The error grows with the envelope at both ss
+corners while the XOR-input phase moves by only 7 deg, so the next step is to
+find what else changes at the XOR between the two states, before the gate is
+redrawn (for example with true and complement from a differential last
+limiter stage).
+
+Centring delay by load. A 20 fF MIM on the enable gate's output, meant to
+move the XOR 10 deg up, moved it 13 deg at tt, 8 deg at ff_cold and 27 to
+36 deg at ss_cold, and raised the replica's duty cycle to 56 % at tt and 67 to
+69 % at ss_cold (scratch runs, schematic). It was not kept.
+
+Tracking at tt and ff_cold. At tt the reference limiter's delay falls by
+5.9 deg from the 0.5 V to the 1.8 V replica while the signal limiter's stays
+within 0.2 deg, so the reference advances 4.3 deg against 2.3 deg for RFOUT
+(scratch run). det_track reads a tracking error of 3.34 deg there (schematic).
+At ff_cold the signal limiter's delay grows 4.8 deg with the envelope while
+the reference limiter's falls 2.6 deg, and the XOR-input phase moves 4.3 deg
+the wrong way (6.89 deg of error). The XOR slope in det_blocks is unchanged at
+1.46.
+
+The figures below are from ``signoff sim signoff/polar_pa.toml BENCH --corner C``,
+one run each with no mismatch samples unless stated.
+
+=======================================  ======  ======  =======  =======
+Figure                                   tt      ss_hot  ss_cold  ff_cold
+=======================================  ======  ======  =======  =======
+det_track.xor_phase_deg (1.8 V, sch.)    83.3    104.2   109.8    57.4
+det_track.xor_phase_0v5_deg (sch.)       85.1    96.8    103.0    61.7
+det_track.track_err_deg (sch.)           3.34    none    none     6.89
+det_track.xor_phase_deg (1.8 V, extr.)   77.1    94.7    100.3    53.2
+det_track.xor_phase_0v5_deg (extr.)      79.1    89.3    94.2     57.7
+det_track.track_err_deg (extr.)          2.21    22.76   13.67    6.41
+det_start.startup_ns (extracted)         186     none    none     130
+=======================================  ======  ======  =======  =======
+
+On the extracted core the XOR sits 6 to 9 deg lower than on the schematic, so
+the least margin to the 45 to 135 deg range is 8 deg, at ff_cold.
+
+det_blocks at tt (schematic) prints a replica duty cycle of 51 % at every
+envelope, a reference phase change of 5.1 deg, a limiter k of 1.41 deg V and
+an XOR slope of 1.46.
+
+With ten mismatch samples at tt on the extracted core
+(``signoff sim signoff/polar_pa.toml det_track --corner tt``) the tracking
+error is 0.89 to 2.22 deg in five samples and 11.5 to 12.6 deg in the other
+five. The XOR-input phase is 75.4 to 79.0 deg at 1.8 V in every sample, and
+the 1.8 V readings stay within 3 deg of it. In the five failing samples the
+0.5 V reading lies 6.1 to 8.5 deg above the XOR-input phase (85.3 to 89.8 deg).
+The detector is on from the operating point in det_track, and mismatch decides
+at which rail the XOR output starts. In the failing samples the test pin
+starts at 179 deg, against 9 deg in the passing ones, and it has not settled
+when the 0.5 V reading is held at 130 ns. In sample 2 the filter node is
+3.4 deg and the test pin 10.0 deg above the XOR-input phase at 130 ns, and
+the filter node still falls by about 0.5 deg every 20 ns at the end of the
+1.8 V state. In sample 1, which starts low, the test pin is 5.8 deg below the
+XOR-input phase at 130 ns and the filter node is flat within 0.5 deg from
+160 ns on. Both the filter node and, further behind it, the test pin settle
+too slowly from the far rail.
+
+A 2 pF hold capacitor in place of the 5 pF one made every sample worse (4.2 to
+13.0 deg over ten samples at tt, det_track on the schematic in a scratch
+copy), because the larger hold step lands in the held 0.5 V reading. It was
+not kept.
+
+polar_run on the extracted core reads an M1-gate-to-RFOUT phase of 169.4 deg
+at tt and 150.2 deg at ss_hot, with test readings of 80.8 and 118.2 deg. The
+post script compares the reading with the gate-to-RFOUT phase and withholds
+pm_err_deg at both corners (-88.5 and -31.9 deg, tolerance 20 deg). The
+five phase windows span 2.26 deg at tt and 3.76 deg at ss_hot, and the
+settling time is 1.64 ns at both. On the high-pass load the gate-to-RFOUT
+phase sits 3 to 30 deg from the XOR's fold at 180 deg, so a detector centred
+near 90 deg cannot also read within 20 deg of it. The check was not changed.
+At ss_hot the held reading also moved 1.50 deg against 0.5 deg.
