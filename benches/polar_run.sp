@@ -63,13 +63,14 @@ cwroute route vss 20f
 
 .control
 set num_threads=1
-save rfin_src rfout venv vdd test en det_en hold route xpa.g1
+save rfin_src rfout venv vdd test en det_en hold route xpa.sig xpa.ref
 tran 2p 800n 0 5p
 
-let g1 = v(xpa.g1)
+let xor_sig = v(xpa.sig)
+let xor_ref = v(xpa.ref)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata polar_run.dat rfin_src rfout venv vdd test en det_en hold route g1
+wrdata polar_run.dat rfin_src rfout venv vdd test en det_en hold route xor_sig xor_ref
 .endc
 .end

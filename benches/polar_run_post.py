@@ -23,7 +23,8 @@ WINDOW_PERIODS = 12
 VENV_TOLERANCE_MV = 30.0
 HOLD_DRIFT_DEG = 0.5          # held reading while the envelope moves
 
-COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "hold", "g1"]
+COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "hold", "xor_sig", "xor_ref"]
+XOR_LABEL = "XOR-input"
 
 
 def parse_arguments(argv):
@@ -85,21 +86,22 @@ def measure_test_read(data):
     hold_after = np.min(rfmeas.window_values(time, data["hold"], after, WINDOW_PERIODS))
     vdd = rfmeas.window_mean(time, data["vdd"], after, WINDOW_PERIODS)
 
-    gate = rfmeas.fundamental(time, data["g1"], before, WINDOW_PERIODS)
-    output = rfmeas.fundamental(time, data["rfout"], before, WINDOW_PERIODS)
-    if abs(gate) < 1e-3:
-        raise MeasurementError("no drive at M1's gate before hold")
+    signal = rfmeas.fundamental(time, data["xor_sig"], before, WINDOW_PERIODS)
+    reference = rfmeas.fundamental(time, data["xor_ref"], before, WINDOW_PERIODS)
+    if min(abs(signal), abs(reference)) < 1e-3:
+        raise MeasurementError("an XOR input does not toggle before hold")
 
     held = reading_deg(data, before)
     result = {
-        "test_phase_deg": abs(rfmeas.phase_deg(output, gate)),
+        "test_phase_deg": abs(rfmeas.phase_deg(signal, reference)),
         "test_reading_deg": held,
         "test_hold_drift_deg": reading_deg(data, after) - held,
     }
     notes = []
     if hold_before > 0.5 * vdd or hold_after < 0.5 * vdd:
         notes.append("HOLD is not low before the hold time and high after it")
-    mismatch = rfmeas.reading_mismatch(result["test_reading_deg"], output, gate)
+    mismatch = rfmeas.reading_mismatch(result["test_reading_deg"], signal, reference,
+                                       label=XOR_LABEL)
     if mismatch:
         notes.append(mismatch)
     if abs(result["test_hold_drift_deg"]) > HOLD_DRIFT_DEG:

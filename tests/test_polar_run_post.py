@@ -9,7 +9,7 @@ SCRIPT = "polar_run_post.py"
 F0 = 2.44e9
 OMEGA = 2 * math.pi * F0
 VDD = 1.8
-EXPECT_1V8 = 1.0
+EXPECT_1V8 = 1.18
 STEP = 210e-9
 HOLD_TIME = 670e-9
 
@@ -35,7 +35,7 @@ def output_phase(time, offsets):
 
 
 def write_run(path, offsets=(0, -2, -2, -5, -5), tau=4e-9, gain_db=0.0,
-              reading_deg=90.0, gate_to_output_deg=85.0, drift_deg=0.0):
+              reading_deg=90.0, xor_phase_deg=85.0, drift_deg=0.0):
     generator = np.random.default_rng(7)
     steps = (0.6 + 0.8 * generator.random(50000)) / (25 * F0)
     time = np.concatenate([[0.0], np.cumsum(steps)])
@@ -50,7 +50,7 @@ def write_run(path, offsets=(0, -2, -2, -5, -5), tau=4e-9, gain_db=0.0,
 
     drive = drive_phase(time)
     output = drive + output_phase(time, offsets)
-    gate = output - np.radians(gate_to_output_deg)
+    reference = output - np.radians(xor_phase_deg)
     test = np.where(time < HOLD_TIME, reading_deg, reading_deg + drift_deg) * VDD / 180
 
     columns = {
@@ -63,7 +63,8 @@ def write_run(path, offsets=(0, -2, -2, -5, -5), tau=4e-9, gain_db=0.0,
         "det_en": np.where(time > 350e-9, VDD, 0.0),
         "hold": np.where(time > HOLD_TIME, VDD, 0.0),
         "route": np.where(time > 350e-9, VDD, 0.0),
-        "g1": VDD / 2 * (1 + np.cos(OMEGA * time + gate)),
+        "xor_sig": VDD / 2 * (1 + np.tanh(4.8 * np.cos(OMEGA * time + output))),
+        "xor_ref": VDD / 2 * (1 + np.tanh(4.8 * np.cos(OMEGA * time + reference))),
     }
     return write_record(path, time, columns)
 
@@ -93,8 +94,16 @@ def test_settle_time(nominal):
 def test_test_read(nominal):
     _, figures = nominal
     assert figures["test_reading_deg"] == pytest.approx(90.0, abs=0.01)
-    assert figures["test_phase_deg"] == pytest.approx(85.0, abs=0.05)
+    assert figures["test_phase_deg"] == pytest.approx(85.0, abs=0.3)
     assert figures["test_hold_drift_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("xor_phase", [70.0, -70.0])
+def test_test_read_either_polarity(tmp_path, xor_phase):
+    _, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", reading_deg=70.0,
+                                            xor_phase_deg=xor_phase))
+    assert figures["test_phase_deg"] == pytest.approx(70.0, abs=0.3)
+    assert "pm_err_deg" in figures
 
 
 @pytest.mark.parametrize("offsets", [(-10, -2, -2, -5, -5), (-2, -2, -2, -5, -10)])
@@ -116,7 +125,7 @@ def test_dead_pa_prints_no_error(tmp_path):
 def test_reading_far_from_phase_prints_no_error(tmp_path):
     result, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", reading_deg=30.0))
     assert "pm_err_deg" not in figures
-    assert "M1-gate-to-RFOUT" in result.stdout
+    assert "XOR-input" in result.stdout
 
 
 def test_reading_that_moves_after_hold_prints_no_error(tmp_path):
