@@ -7,12 +7,16 @@ import rfmeas
 from rfmeas import MeasurementError
 
 # LOOPS IN THE DET_STABILITY RECORD
-LOOPS = {                      # figure name: (gain column in dB, phase column in deg)
-    "pm_limiter_signal_deg": ("sig_db", "sig_deg"),
-    "pm_limiter_reference_deg": ("ref_db", "ref_deg"),
-    "pm_buffer_deg": ("buffer_db", "buffer_deg"),
+MARGIN_LOOPS = {                   # loop name: (gain column in dB, phase column in deg)
+    "limiter_signal": ("sig_db", "sig_deg"),
+    "limiter_reference": ("ref_db", "ref_deg"),
+    "buffer_low": ("buflow_db", "buflow_deg"),
+    "buffer_mid": ("bufmid_db", "bufmid_deg"),
+    "buffer_high": ("bufhigh_db", "bufhigh_deg"),
 }
-MIN_LOOP_GAIN_DB = {"pm_buffer_deg": 50.0}   # low-frequency loop gain each loop must show
+BUFFER_LOOPS = ("buffer_low", "buffer_mid", "buffer_high")
+BOUNDED_LOOPS = {"hold": ("hold_db", "hold_deg")}   # loops that must stay below 0 dB
+LOW_PHASE_LIMIT_DEG = 45.0         # a negative-feedback return ratio starts this close to 0 deg
 
 
 def parse_arguments(argv):
@@ -22,38 +26,75 @@ def parse_arguments(argv):
 
 
 def read_record(path):
-    columns = [name for pair in LOOPS.values() for name in pair]
+    columns = [name for loops in (MARGIN_LOOPS, BOUNDED_LOOPS)
+               for pair in loops.values() for name in pair]
     return rfmeas.read_wrdata(path, columns, scale="frequency")
 
 
-def phase_margin(frequency, gain_db, phase_deg):
-    """Margin at the last downward unity-gain crossing, and that frequency.
+def continuous_phase(phase_deg):
+    """Unwrapped phase, shifted by whole turns so that it starts within +-180 deg."""
+    phase = np.degrees(np.unwrap(np.radians(phase_deg)))
+    return phase - 360.0 * np.round(phase[0] / 360.0)
 
-    The phase is unwrapped, so the margin is 180 deg plus the phase there.
+
+def phase_margin(frequency, gain_db, phase_deg):
+    """Least margin over the downward 0 dB crossings, and its frequency.
+
+    Returns None, with the reason, where no margin can be read: the return
+    ratio must start as negative feedback above 0 dB, or the break has left
+    another loop closed around it, and it must fall through 0 dB in the sweep.
     """
+    phase = continuous_phase(phase_deg)
+    if gain_db[0] <= 0 or abs(phase[0]) > LOW_PHASE_LIMIT_DEG:
+        return None, (f"return ratio {gain_db[0]:.3g} dB at {phase[0]:.4g} deg at"
+                      f" {frequency[0]:.4g} Hz does not start as negative feedback above 0 dB")
     above = gain_db > 0
     falls = np.flatnonzero(above[:-1] & ~above[1:])
     if falls.size == 0:
-        raise MeasurementError("the loop gain never falls through 0 dB in the sweep")
-    index = falls[-1]
-    fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
-    log_frequency = np.log10(frequency[index]) + fraction * (
-        np.log10(frequency[index + 1]) - np.log10(frequency[index]))
-    phase = phase_deg[index] + fraction * (phase_deg[index + 1] - phase_deg[index])
-    return float(rfmeas.wrap_deg(180.0 + phase)), float(10**log_frequency)
+        return None, "return ratio never falls through 0 dB in the sweep"
+    margins = []
+    for index in falls:
+        fraction = gain_db[index] / (gain_db[index] - gain_db[index + 1])
+        log_frequency = np.log10(frequency[index]) + fraction * (
+            np.log10(frequency[index + 1]) - np.log10(frequency[index]))
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        margins.append((180.0 + crossing_phase, 10**log_frequency))
+    return min(margins), None
 
 
 def measure(data):
     figures = {}
     notes = []
-    for name, (gain, phase) in LOOPS.items():
-        margin, crossing = phase_margin(data["frequency"], data[gain], data[phase])
-        figures[name] = margin
-        notes.append(f"{name[3:-4]} loop crosses 0 dB at {crossing / 1e6:.4g} MHz")
-        floor = MIN_LOOP_GAIN_DB.get(name)
-        if floor is not None:
-            figures[f"{name[3:-4]}_loop_gain_db"] = float(data[gain][0])
-    figures["phase_margin_deg"] = min(figures[name] for name in LOOPS)
+    complete = True
+    frequency = data["frequency"]
+
+    for name, (gain, phase) in MARGIN_LOOPS.items():
+        figures[f"{name}_loop_gain_db"] = float(data[gain][0])
+        result, reason = phase_margin(frequency, data[gain], data[phase])
+        if result is None:
+            notes.append(f"{name}: {reason}, so no margin is read")
+            complete = False
+            continue
+        margin, crossing = result
+        figures[f"pm_{name}_deg"] = float(margin)
+        notes.append(f"{name} loop crosses 0 dB at {crossing / 1e6:.4g} MHz")
+
+    buffer_margins = [figures.get(f"pm_{name}_deg") for name in BUFFER_LOOPS]
+    if None not in buffer_margins:
+        figures["pm_buffer_deg"] = min(buffer_margins)
+    figures["buffer_loop_gain_db"] = min(figures[f"{name}_loop_gain_db"] for name in BUFFER_LOOPS)
+
+    for name, (gain, _) in BOUNDED_LOOPS.items():
+        peak = float(np.max(data[gain]))
+        figures[f"{name}_loop_peak_db"] = peak
+        if peak >= 0:
+            notes.append(f"{name} loop reaches {peak:.3g} dB, where it must stay below 0 dB")
+            complete = False
+
+    if complete:
+        figures["phase_margin_deg"] = min(figures[f"pm_{name}_deg"] for name in MARGIN_LOOPS)
+    else:
+        notes.append("phase_margin_deg is not printed while a loop is unread")
     return figures, notes
 
 

@@ -34,8 +34,8 @@ xpo out pbias vddh vddh sky130_fd_pr__pfet_g5v0d10v5 l=2 w=48 nf=8 ad=6.96 as=8.
 xrz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=4
 xcc nz out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* LOOP-GAIN PROBES
-* zero in every bench but det_stability
+* LOOP-BREAK PROBE
+* Tian loop-break pair, at zero in every bench but det_stability (AC drive only there)
 vtian out fbn dc 0 ac 0
 itian vss out dc 0 ac 0
 

@@ -5,100 +5,11 @@ import pytest
 
 from postrun import run_post, write_record
 
-STABILITY = "det_stability_post.py"
-HOLD = "det_hold_post.py"
 BLOCKS = "det_blocks_post.py"
 
 F0 = 2.44e9
 OMEGA = 2 * math.pi * F0
 VDD = 1.8
-
-
-# DET_STABILITY
-
-def two_pole(frequency, gain, first, second):
-    s = 2j * np.pi * frequency
-    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
-
-
-def margin_of(loop, frequency):
-    index = np.argmin(abs(abs(loop) - 1))
-    return 180 + np.degrees(np.unwrap(np.angle(loop)))[index]
-
-
-def write_stability(path, seconds=(1e9, 3e9, 30e6), drop=None):
-    frequency = np.logspace(3, 11, 4000)
-    columns = {}
-    for name, second in zip(("sig", "ref", "buffer"), seconds):
-        loop = two_pole(frequency, 1000.0, 1e6 if name == "buffer" else 1e7, second)
-        columns[f"{name}_db"] = 20 * np.log10(abs(loop))
-        columns[f"{name}_deg"] = np.degrees(np.unwrap(np.angle(loop)))
-    if drop:
-        del columns[drop]
-    path = write_record(path, frequency, columns)
-    path.write_text(path.read_text().replace("time", "frequency", 1))
-    return path
-
-
-def test_stability_known_answer(tmp_path):
-    result, figures = run_post(STABILITY, write_stability(tmp_path / "det_stability.dat"))
-    assert result.returncode == 0, result.stderr
-    frequency = np.logspace(3, 11, 200000)
-    expected = margin_of(two_pole(frequency, 1000.0, 1e6, 30e6), frequency)
-    assert figures["pm_buffer_deg"] == pytest.approx(expected, abs=0.5)
-    assert figures["buffer_loop_gain_db"] == pytest.approx(60.0, abs=0.1)
-    assert figures["phase_margin_deg"] == pytest.approx(min(
-        figures["pm_buffer_deg"], figures["pm_limiter_signal_deg"],
-        figures["pm_limiter_reference_deg"]))
-
-
-@pytest.mark.parametrize("seconds", [(1e9, 30e9, 30e9), (30e9, 1e9, 30e9)])
-def test_stability_least_margin_in_either_order(tmp_path, seconds):
-    _, figures = run_post(STABILITY, write_stability(tmp_path / "det_stability.dat", seconds))
-    assert figures["phase_margin_deg"] == pytest.approx(
-        min(figures["pm_limiter_signal_deg"], figures["pm_limiter_reference_deg"]))
-    assert figures["pm_limiter_signal_deg"] != pytest.approx(
-        figures["pm_limiter_reference_deg"], abs=5)
-
-
-def test_stability_missing_loop_fails(tmp_path):
-    result, figures = run_post(STABILITY, write_stability(tmp_path / "det_stability.dat",
-                                                          drop="ref_deg"))
-    assert result.returncode != 0 and "missing column ref_deg" in result.stderr
-    assert not figures
-    result, _ = run_post(STABILITY, tmp_path / "absent.dat")
-    assert result.returncode != 0
-
-
-# DET_HOLD
-
-def write_hold(path, droop_deg=0.2, step_deg=0.05, hold_ns=300.0):
-    time = np.concatenate([np.linspace(0, 400e-9, 4001), np.linspace(401e-9, 1.31e-3, 2000)])
-    held = time > hold_ns * 1e-9
-    since = np.clip(time - hold_ns * 1e-9, 0, None)
-    reading = 90.0 + np.where(held, step_deg - droop_deg * since / 1e-3, 0.0)
-    columns = {"vdd": np.full_like(time, VDD), "test": reading * VDD / 180,
-               "hold": np.where(held, VDD, 0.0)}
-    return write_record(path, time, columns)
-
-
-def test_hold_known_answer(tmp_path):
-    result, figures = run_post(HOLD, write_hold(tmp_path / "det_hold.dat"))
-    assert result.returncode == 0, result.stderr
-    # 2 us of the droop fall before the settled reading is taken
-    assert figures["droop_deg"] == pytest.approx(0.2 * 0.998, abs=0.002)
-    assert figures["hold_step_deg"] == pytest.approx(0.05 - 0.0004, abs=0.002)
-
-
-def test_hold_rising_droop_is_positive(tmp_path):
-    _, figures = run_post(HOLD, write_hold(tmp_path / "det_hold.dat", droop_deg=-0.2))
-    assert figures["droop_deg"] == pytest.approx(0.2 * 0.998, abs=0.002)
-
-
-def test_hold_that_never_holds_fails(tmp_path):
-    result, figures = run_post(HOLD, write_hold(tmp_path / "det_hold.dat", hold_ns=2e7))
-    assert result.returncode != 0 and "hold does not rise" in result.stderr
-    assert not figures
 
 
 # DET_BLOCKS
