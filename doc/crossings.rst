@@ -39,7 +39,8 @@ of CI.
 
 The rows are those of the specification for the same benches (output power, drain
 efficiency at both ends of the envelope, phase spread, amplitude tracking, M2's gate-drain
-peak, detector start-up), plus our node X row.
+peak, detector start-up, stability of the detector's loops and hold droop), plus our
+node X row.
 
 Power path
 ----------
@@ -157,3 +158,79 @@ on the extracted two-replica core from the same command without it.
      - 26.7
      - 3.82
      - 3.50
+
+Detector
+--------
+
+det_stability and det_hold were run at each crossing on the schematic, with
+``signoff sim signoff/crossings.toml det_stability --corner C`` and the same
+command for det_hold. The limiter is the one with a shared header for all four
+stages (see the design notes, "Detector loops"). Its margin is refused where
+the self-bias return ratio does not start as negative feedback above 0 dB, so
+the detector_stability row has no figure at ff_hot_1v62 and ff_cold_rc_high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Limiter loop gain (dB)
+     - PM signal limiter (deg)
+     - PM reference limiter (deg)
+     - PM buffer (deg)
+     - Buffer loop gain (dB)
+     - phase_margin_deg
+   * - ss_cold_1v98
+     - 14.0
+     - 74.3
+     - 78.3
+     - 84.5
+     - 55.1
+     - 74.3
+   * - ff_hot_1v62
+     - 22.9 at -180 deg
+     - none (fails)
+     - none
+     - 69.0
+     - 51.7
+     - none (fails)
+   * - ss_hot_rc_low
+     - 16.8
+     - 66.6
+     - 76.7
+     - 67.9
+     - 50.05
+     - 66.6
+   * - ff_cold_rc_high
+     - 3.5 at -180 deg
+     - none (fails)
+     - none
+     - 85.6
+     - 58.0
+     - none (fails)
+
+The buffer's loop gain at ss_hot_rc_low is 50.05 dB with its input at 0.41 V,
+just above the 50 dB it is designed for. With the limiter's input stage on its
+own header (scratch deck from the signoff netlist, schematic) the signal
+limiter reads 71.9, 81.1, 68.4 and 83.3 deg at the four crossings in the order
+above, and phase_margin_deg is then 71.9, 69.0, 67.9 and 83.3 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - droop_deg over 1 ms
+     - hold_step_deg
+   * - ss_cold_1v98
+     - 0.00012
+     - 0.12
+   * - ff_hot_1v62
+     - 0.0138
+     - 0.02
+   * - ss_hot_rc_low
+     - 0.0144
+     - 0.41
+   * - ff_cold_rc_high
+     - 0.000015
+     - 0.05
+
+The hold_droop row holds at every crossing.

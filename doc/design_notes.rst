@@ -707,9 +707,10 @@ cancel there. The transmission gate of the replica is weakest at 1.62 V, where
 both its halves have little overdrive at mid-envelope, and the gate skew that
 was balanced at tt opens again. This is open.
 
-Hold. The T-switch keeps the held node in place: det_hold reads a droop of
-0.005 deg over 1 ms at tt and 0.010 deg at ss_cold, with the XOR output at the
-far rail. The hold step is 0.19 to 0.22 deg; it is not part of the droop row.
+Hold. The T-switch keeps the held node in place. det_hold reads a droop of
+0.0007 deg over 1 ms at tt and 0.010 deg at ss_hot, with the XOR output at the
+far rail. The hold step is -0.03 to 1.26 deg over the corners and is not part
+of the droop row.
 A first det_hold record at ss_hot was refused by its post script because
 wrdata printed two equal time stamps with seven digits; the deck now prints
 twelve.
@@ -720,7 +721,9 @@ There the return ratio reads 3.5 dB at -180 deg from low frequency up to
 300 MHz, and at tt it reads 0.52 at 0 deg at 10 MHz. A DC sweep of the input
 stage with its gate forced gives a gain of about -11 at its trip point at tt,
 so the probe does not yet read the loop it breaks. The Tian formula itself
-gave the analytic margin (52.1 deg) on a two-pole test loop. This is open.
+gave the analytic margin (52.1 deg) on a two-pole test loop. The cause is a
+second loop through the limiter's header, described under "Detector loops"
+below.
 
 The figures below are from the schematic, one run each, with no mismatch
 samples (`signoff sim` at the corner named).
@@ -732,10 +735,128 @@ det_track.track_err_deg            3.68    none    none     0.68
 det_track.xor_phase_deg (1.8 V)    80.3    115.1   122.3    60.1
 det_track.ripple_deg               0.50    1.31    1.54     0.44
 det_start.startup_ns               180     none    none     128
-det_stability.phase_margin_deg     63.2    70.1    69.6     10.1
-det_stability.pm_buffer_deg        77.0    77.1    81.6     76.8
-det_hold.droop_deg                 0.001   0.010   0.010    0.0003
+det_stability.phase_margin_deg     none    69.3    68.7     none
+det_stability.pm_buffer_deg        76.7    76.2    80.9     76.6
+det_hold.droop_deg                 0.0007  0.0099  0.0016   0.0003
 =================================  ======  ======  =======  =======
 
 det_blocks at tt prints a replica duty cycle of 54.0 to 54.75 %, a limiter k of
 1.41 deg V (1.86 deg V between 0.24 and 0.27 V) and an XOR slope of 1.46.
+
+Detector loops
+~~~~~~~~~~~~~~
+
+det_stability breaks every feedback loop of the detector by Tian's method. A
+zero-volt source sits in series at the break and a zero current source feeds
+the side that drives it. One copy of the circuit takes the voltage drive and a
+second copy the current drive, both at the operating point that the closed
+loop sets, and the pair gives the return ratio with the loading at the break
+kept. Each loop has its own pair of copies on ideal supplies, so no drive
+reaches another loop's reading. The sweep runs from 1 Hz to 100 GHz at
+40 points a decade. The loops are:
+
+- the self-bias loop of the signal limiter, in two copies of the whole macro
+  with the RF input low (PA idle, M1 off), the tap on RFOUT with the load
+  network and 50 ohm
+- the self-bias loop of the reference limiter, in two further macro copies,
+  on the replica with its upper switch on
+- the hold buffer into the tester load (10 Mohm, 20 pF), with its input at
+  0.41, 0.82 and 1.22 V
+- the bootstrap path of the hold, where the T-switch's middle node follows
+  TEST and couples through the open switch into the held node, with the probe
+  between the buffer output and the filter's TEST port
+
+The post script reads a margin only from a return ratio that starts as
+negative feedback above 0 dB (within 45 deg of 0 deg at 1 Hz), and takes the
+least margin over every downward 0 dB crossing. The hold path must stay below
+0 dB everywhere. Where a loop cannot be read, phase_margin_deg is not printed
+and the row has no figure.
+
+We checked the method in two scratch decks (ngspice, schematic). On a loaded
+two-pole loop (a 5 mS transconductor into 2 kohm and 100 fF, fed back through
+4.3 kohm into 170 fF) the deck's expression gave the analytic return ratio
+within 1e-12 from 1 MHz to 100 GHz, so the formula, its signs and the node it
+reads are right. On the limiter alone on 50 ohm at tt, a 1 MH and 1 F break at
+the same operating point read -5.69 dB at low frequency, the same as the probe.
+So the probe reads its break truly, and the low reading is the circuit's.
+
+Cause of the suspect reading. The four stages of the limiter share one header
+(64 um PMOS, about 46 ohm at tt). The self-bias holds stage 1 at its trip
+point, and stage 2 is sized to trip at that level, so at DC stages 2 and 3 rest
+in their linear range as well. Their supply current then follows o1, and the
+header turns it into a change of stage 1's source voltage. This closes a second
+loop (o1, stages 2 to 4, header, o1) that the probe at the self-bias resistor
+leaves closed. A probe between the header and stage 1's source, in a scratch
+copy of the cell, reads this loop at +4.6 dB and 0 deg at tt and at -3.1 dB and
+180 deg at ff_cold, with the self-bias loop closed. With it closed the
+self-bias return ratio falls to 0.52 at tt and turns into positive feedback
+(3.5 dB at -180 deg) at ff_cold and at ff_hot_1v62 (22.9 dB at -180 deg).
+The circuit with the self-bias loop broken then has a pole in the right half
+plane, and the phase at the 0 dB crossing is not a margin. The sign of the
+header loop follows whichever stage rests nearest its trip point, which moves
+with corner and supply.
+
+The low margin at ff_cold is still real. A 100 fC current kick into the gate of
+the limiter alone on 50 ohm rings at about 720 MHz at ff_cold, each
+half-period 0.45 of the one before (a damping ratio of about 0.25). At tt the
+overshoot is 12 %, and at ff_hot_1v62 there is none.
+
+Fix. The bench now reads every loop in the macro and refuses a limiter margin
+while the header loop is closed. The limiter needs its input stage on a header
+of its own, a pfet_01v8 of l=0.15, w=48, nf=6 from VDD to a new node that
+carries xp1's source, with its gate on the same enable. Stages 2 to 4 stay on
+the 64 um header. The header loop through stage 2's source then reads below
+-20 dB at every corner, and a kick overshoots by 3.4 % at most (ss_cold). In that version
+stage 1's header drops 42 mV at tt against 10 mV for the other stages, so
+stage 2 rests 165 mV above stage 1's level instead of at its trip point. Its
+effect on the duty cycle and on k is not yet run. A 16 um header for stages
+2 to 4, which would match the drops, rang at 1.3 GHz and gave 45 deg at tt.
+
+The buffer meets its own targets at every corner. A DC sweep of the buffer as a
+follower into the tester load (scratch deck, schematic) keeps its slope within
+1 % of unity from 0.21 V to the top of the sweep (1.8 V) at ss_cold, with a
+following error of 0.03 to 0.29 mV over 0.41 to 1.22 V. It draws 274 uA from
+VDDH at tt, 210 uA at both ss corners and 364 uA at ff_cold. With ROUTE low,
+TEST draws at most 0.75 nA (ss_hot) when forced anywhere from 0 to 1.8 V.
+
+Figures of det_stability on the schematic, one run at each corner
+(``signoff sim signoff/polar_pa.toml det_stability --corner C``). A limiter
+margin marked none is refused by the post script. The limiter's low-frequency
+return ratio is at 0 deg except at ff_cold, where it is at -180 deg.
+
+=================================  ======  ======  =======  =======
+Figure                             tt      ss_hot  ss_cold  ff_cold
+=================================  ======  ======  =======  =======
+limiter_signal_loop_gain_db        -5.7    16.8    23.1     3.5
+pm_limiter_signal_deg              none    69.3    68.7     none
+pm_limiter_reference_deg           none    81.4    82.1     none
+pm_buffer_deg (least of 3 inputs)  76.7    76.2    80.9     76.6
+buffer_loop_gain_db (least)        55.4    53.2    60.0     54.8
+hold_loop_peak_db                  -150    -118    -90      -148
+phase_margin_deg                   none    69.3    68.7     none
+=================================  ======  ======  =======  =======
+
+The same bench with the limiter's input stage on its own header, run as a
+scratch deck from the signoff netlist with only the limiter replaced
+(schematic), reads:
+
+=================================  ======  ======  =======  =======
+Figure                             tt      ss_hot  ss_cold  ff_cold
+=================================  ======  ======  =======  =======
+limiter self-bias loop gain (dB)   21.6    23.3    24.4     19.2
+pm_limiter_signal_deg              75.0    70.4    68.7     81.0
+pm_limiter_reference_deg           88.0    85.1    83.0     92.2
+phase_margin_deg                   75.0    70.4    68.7     76.6
+=================================  ======  ======  =======  =======
+
+det_hold reads the droop over 1 ms on the schematic
+(``signoff sim signoff/polar_pa.toml det_hold --corner C``):
+
+=====================  =======  ======  =======  =======
+Figure                 tt       ss_hot  ss_cold  ff_cold
+=====================  =======  ======  =======  =======
+droop_deg              0.0007   0.0099  0.0016   0.0003
+hold_step_deg          0.07     1.26    0.58     -0.03
+=====================  =======  ======  =======  =======
+
+The crossings are in Corner crossings, section "Detector".
