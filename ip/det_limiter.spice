@@ -9,19 +9,23 @@ xcin g1 in sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 * ENABLE
 xpen enb en vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnen enb en vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* one header for every stage so that their trip points move together
+* The input stage has a header of its own. On the shared header the later stages'
+* current moved its source and closed a second loop round the self-bias break,
+* positive at ff_cold. Widths are set for equal drops, so the trip points still
+* move together.
+xphdr1 vv1 enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=192 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
 xphdr vv enb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * SELF-BIASED INPUT STAGE
 * Low-threshold devices keep the stage in strong inversion at its trip point at
 * 1.62 V and -20 C, where Vtn + |Vtp| of the standard devices exceeds the supply.
-xp1 o1 g1 vv vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+xp1 o1 g1 vv1 vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 xn1 o1 g1 vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * About 4.3 kohm. The stage then works as a wideband shunt-feedback amplifier
 * whose phase hardly moves between the linear and the limiting range (k of
-* about 1.4 deg V at tt in det_blocks). A 100 kohm resistor gave 8.6 deg V.
+* about 0.7 deg V at tt in det_blocks). A 100 kohm resistor gave 8.6 deg V.
 xrf o1 fb vss sky130_fd_pr__res_high_po w=0.35 l=3.5
-* loop-gain probes for det_stability, zero in every other bench
+* loop-break probe pair, at zero in every bench but det_stability
 vtian fb g1 dc 0 ac 0
 itian vss fb dc 0 ac 0
 
