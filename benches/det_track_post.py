@@ -6,8 +6,8 @@ from rfmeas import MeasurementError
 # SCHEDULE OF THE DET_TRACK DECK
 # Each window is the last WINDOW_PERIODS carrier periods before its end time (ns).
 STATES = [            # envelope (V), phase window end, held reading window end
-    (0.5, 130.0, 145.0),
-    (1.8, 245.0, 260.0),
+    (0.5, 200.0, 215.0),
+    (1.8, 315.0, 330.0),
 ]
 WINDOW_PERIODS = 12
 VENV_TOLERANCE_MV = 30.0

@@ -23,8 +23,8 @@ def grid(stop):
 
 def write_track(path, phases=(-90.0, -85.0), readings=(80.0, 86.0), detector_phase=90.0,
                 ripples=(0.05, 0.02), gain_db=0.0):
-    time = grid(260e-9)
-    high = time >= 146e-9
+    time = grid(330e-9)
+    high = time >= 216e-9
     level = np.where(high, 1.8, 0.5)
     output = np.radians(np.where(high, phases[1], phases[0]))
     # The signal input follows RFOUT; the reference is placed so that the
