@@ -79,18 +79,7 @@ def measure(data):
 
 def main(argv=None):
     arguments = parse_arguments(argv)
-    try:
-        data = rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_blocks.dat"), COLUMNS)
-        figures, notes = measure(data)
-        lines = [rfmeas.figure_line(name, value) for name, value in figures.items()]
-    except MeasurementError as error:
-        print(f"det_blocks_post: error: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        rfmeas.print_note(note)
-    for line in lines:
-        print(line)
-    return 0
+    return rfmeas.report("det_blocks_post", lambda: rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_blocks.dat"), COLUMNS), measure)
 
 
 if __name__ == "__main__":

@@ -100,18 +100,7 @@ def measure(data):
 
 def main(argv=None):
     arguments = parse_arguments(argv)
-    try:
-        data = read_record(rfmeas.data_path(arguments.data, "det_stability.dat"))
-        figures, notes = measure(data)
-        lines = [rfmeas.figure_line(name, value) for name, value in figures.items()]
-    except MeasurementError as error:
-        print(f"det_stability_post: error: {error}", file=sys.stderr)
-        return 1
-    for note in notes:
-        rfmeas.print_note(note)
-    for line in lines:
-        print(line)
-    return 0
+    return rfmeas.report("det_stability_post", lambda: read_record(rfmeas.data_path(arguments.data, "det_stability.dat")), measure)
 
 
 if __name__ == "__main__":

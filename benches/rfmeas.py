@@ -298,17 +298,14 @@ def data_path(explicit, file_name):
     return os.path.join(folder, file_name)
 
 
-def run_post(script, file_name, columns, measure, arguments):
-    """Read the bench's record, measure it and print notes and figures.
+def report(script, read, measure):
+    """Read a record, measure it and print notes and figures.
 
     Returns the exit status: 1, with the reason on stderr, on any input that
     cannot be read or measured.
     """
     try:
-        if arguments.expect_amp_1v8 <= 0:
-            raise MeasurementError("--expect-amp-1v8 must be positive")
-        data = read_wrdata(data_path(arguments.data, file_name), columns)
-        figures, notes = measure(data, arguments)
+        figures, notes = measure(read())
         lines = [figure_line(name, value) for name, value in figures.items()]
     except MeasurementError as error:
         print(f"{script}: error: {error}", file=sys.stderr)
@@ -319,3 +316,14 @@ def run_post(script, file_name, columns, measure, arguments):
     for line in lines:
         print(line)
     return 0
+
+
+def run_post(script, file_name, columns, measure, arguments):
+    """report() for a transient bench whose output is judged against the
+    expected amplitude."""
+    def read():
+        if arguments.expect_amp_1v8 <= 0:
+            raise MeasurementError("--expect-amp-1v8 must be positive")
+        return read_wrdata(data_path(arguments.data, file_name), columns)
+
+    return report(script, read, lambda data: measure(data, arguments))
