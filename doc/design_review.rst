@@ -122,11 +122,10 @@ case in this project, or says plainly what is still open.
      - The held reading drains through a tester's input resistance before it can be
        measured.
      - serious
-     - Not built. The reading is held only by the filter capacitors and the TEST
-       load. The fix (a hold capacitor behind a unity-gain buffer, with a stated
-       tester load and reading time checked at 85 C) waits for the detector
-       redesign.
-     - Open, listed in the pending file.
+     - A 5 pF hold capacitor behind a T-switch and a unity-gain buffer on VDDH
+       (det_buffer); every detector bench loads TEST with 10 Mohm and 20 pF.
+     - det_hold at every corner and at the fast, hot crossing (our row hold_droop,
+       at most 0.3 deg over 1 ms).
    * - S3
      - No row judges a test read made by the sequencer on the transistor detector;
        a HOLD of the wrong polarity would pass.
@@ -136,3 +135,122 @@ case in this project, or says plainly what is still open.
        before hold and then moves less than 0.5 deg.
      - polar_run (rows function_typical and function_corners); unit tests of its
        post script with a wrong reading and a reading that moves.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a designer would, and the revised plan was given to one
+reviewer with no part in it. Findings L1 to L6 come from the reading, D1 to D8 from
+the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The detector read a change of 35 to 40 deg where the output moved 4.5 deg,
+       stopped at both slow corners, and its input stage sat near threshold at
+       ss_cold.
+     - serious
+     - Second detector: envelope-scaled replica reference through an identical
+       limiter, low-threshold input stage, AOI22 XOR, T-switch hold and a buffer on
+       VDDH.
+     - det_track (10 samples at each corner), det_start and polar_run at every
+       corner. The slow corners are still open (pending file).
+   * - L2
+     - Pout 8.02 dBm and DE 32.2 % at ss_hot on the schematic left nothing for the
+       drawn core's wiring.
+     - serious
+     - The series resonator and L-match were replaced by a high-pass match (4.1 nH
+       feed as its shunt arm, 2.72 pF coupling MIM stack, 2f0 and 3f0 traps), and
+       VG2 comes from two stacked replicas.
+     - pa_sweep at every corner on the extracted core (pout_1v8, de_1v8), and
+       core_de_1v8 in the core's own sign-off.
+   * - L3
+     - At 1.8 V the drain sat at 70 % of its peak when M1 turned on (hard
+       switching).
+     - serious
+     - pa_sweep prints ``turnon_share_pct``. The retune keeps the drain on the
+       capacitive side for the phase spread, so the stage is still hard-switched
+       (drain charge is 30 % of the DC power at tt; loss split in the design notes).
+     - pa_sweep diagnostic at every corner; open as a design limitation, not a row.
+   * - L6
+     - RFOUT carried 15 % second harmonic at tt through the series resonator at a
+       loaded Q of 0.8.
+     - minor
+     - pa_sweep prints ``h2_dbc`` and ``h3_dbc`` at 1.8 V; series traps at 2f0 and
+       3f0 sit at RFOUT.
+     - pa_sweep diagnostic at every corner.
+   * - L4
+     - TEST was loaded by 2 pF and no resistance, so a tester would drain the held
+       reading unseen.
+     - serious
+     - Tester load (10 Mohm, 20 pF) in every detector bench; hold capacitor behind
+       det_buffer.
+     - det_track, det_start, polar_run and det_hold.
+   * - L5
+     - The limiter's 4.3 kohm self-bias closes a loop whose margin was not shown.
+     - serious
+     - det_stability breaks every detector loop (Tian's method). It showed a second
+       loop through the header shared by the limiter's stages, positive at
+       ff_cold; the input stage now has a header of its own.
+     - det_stability at every corner (row detector_stability), and at the
+       crossings.
+   * - D1
+     - A plain pull-down on the replica runs as a current source at 1.8 V and in
+       triode at 0.5 V, about 3.3 deg on the reading.
+     - serious
+     - Half bridge from VENV, each switch behind about 700 ohm of res_high_po, so
+       both edges are one RC.
+     - det_blocks prints the replica's duty cycle (51 % at tt, schematic);
+       det_track at every corner.
+   * - D2
+     - The limiter term counts at the low end of the envelope, where k/A is
+       steepest.
+     - serious
+     - 90 fF tap and a 4.3 kohm shunt-feedback input stage; k at most 2 deg V.
+     - det_blocks prints k (0.71 deg V, 1.32 between 0.24 and 0.27 V, tt,
+       schematic); det_track at every corner.
+   * - D3
+     - A tri-stated XOR on the held node leaks about 1 nA at ss and 85 C.
+     - serious
+     - Hold by a T-switch after the filter, its middle node driven from the buffer.
+     - det_hold, with the XOR and the switch, at every corner and at ff_hot_1v62.
+   * - D4
+     - The XOR node's charge and the ripple land on the held node at the hold
+       instant.
+     - serious
+     - The T-switch keeps both off the held node.
+     - det_track reads through hold and route; polar_run checks that the held
+       reading moves less than 0.5 deg.
+   * - D5
+     - No input pair on a 1.62 V supply follows 0.41 to 1.22 V at ss_cold.
+     - serious
+     - det_buffer on VDDH with a thick-oxide PMOS pair and two stages.
+     - det_stability prints the buffer's loop gain at three inputs (at least 50 dB);
+       det_track at ss_cold.
+   * - D6
+     - Taking the sign from RFOUT against M1's gate scores a perfect detector
+       9 deg off.
+     - minor
+     - det_track, det_start and polar_run take the phase between the XOR inputs as
+       built, measured in the bench.
+     - Unit tests of the post scripts with both polarities.
+   * - D7
+     - The divider passed 0.7 of VDDH, so VG2 reached about 2.85 V at ff_cold.
+     - minor
+     - Two stacked replicas cut VDDH's share of VG2 to about 0.45; pa_sweep prints
+       node X's peak, and our own row node_x_peak holds it under 1.98 V.
+     - pa_sweep at ff_cold (node_x_peak).
+   * - D8
+     - A gap in one layer of a via-stitched strap leaves the net whole, so LVS
+       still matches.
+     - minor
+     - The planted strap fault moves the top of M1's source strap on every metal
+       layer.
+     - [[fault]] fault_m1_source_strap in the core's sign-off (fails lvs).
