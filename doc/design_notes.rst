@@ -80,7 +80,7 @@ blocks on their own and in the whole macro show three causes:
   the reference limiter sees the same square wave at every envelope.
 - The XOR loses pulses narrower than about 70 to 90 ps, and its slope near 90 deg is
   1.5 to 2.5 instead of 1. At ss_hot it reads about 2 deg for a 72 deg input.
-- At ss_cold the self-biased input stage sits near threshold (Vtn + |Vtp| is about
+- At ss_cold the self-biased input stage sits near threshold (Vtn plus the magnitude of Vtp is about
   1.66 V against 1.62 V), and the limiters switch only at some inputs. polar_run
   reads 0 deg there for a 74 deg input, while det_start reads 89.9 deg.
 
