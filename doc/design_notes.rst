@@ -1030,3 +1030,28 @@ hold_step_deg          0.07     1.26    0.58     -0.03
 =====================  =======  ======  =======  =======
 
 The crossings are in Corner crossings, section "Detector".
+
+Planted bias fault on the drawn core
+------------------------------------
+
+Once every macro bench simulated the extracted core, the planted M2 bias fault, a patch
+of the schematic alone, stopped the benches: the patched schematic no longer matched the
+layout, the extracted nets kept Magic's names, and the decks' probe of node X failed.
+That is a crash, not a catch. The fault is now one slip drawn in both views: the middle
+node of the replica stack is merged with the divider tap (the rmid bar runs across
+rep2's source). LVS matches, and on a patched copy pa_sweep at tt (extracted core) reads
+M2's gate-source voltage at the current peak 1.98 V against 2.52 V, yet a phase spread of
+only 3.57 deg. The high-pass load holds the phase with M2 near saturation too (the
+conventional bench reads 5.69 deg at tt on the schematic), so this slip no longer fails
+phase_spread. The fault stays in and is listed as a miss.
+
+Test read against the XOR inputs
+--------------------------------
+
+polar_run checked its held reading against the phase of RFOUT against M1's gate, as the
+first detector compared those two. The second detector compares RFOUT with the replica,
+and on the high-pass load that gate-to-RFOUT phase sits near 170 deg while the XOR works
+near 80 deg, so a correct reading was refused (80.8 deg against 169.4 deg at tt). polar_run
+now takes the phase between the XOR inputs from the bench, as det_track and det_start do,
+with the same 20 deg tolerance. At tt on the extracted core the reading is 80.8 deg
+against 80.6 deg, and pm_err_deg is 2.26 deg.
