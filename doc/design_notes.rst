@@ -1030,3 +1030,120 @@ hold_step_deg          0.07     1.26    0.58     -0.03
 =====================  =======  ======  =======  =======
 
 The crossings are in Corner crossings, section "Detector".
+
+XOR at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We tried a transmission-gate XOR in place of the AOI22, so that the output is
+pulled up and down through the same kind of path. A selects, B is the data:
+while A is high the output takes B's complement through one transmission gate,
+and while A is low it takes B's true copy through the other. Both gates drive
+the filter resistor directly. A skew between A's true and complement copies
+only leaves the output between the two data levels for the skew time, and a
+skew between B's two copies moves the reading by a fixed amount at each corner.
+
+The attempts were run in scratch copies of the tree with only det_xor
+replaced (schematic, one run each, no samples). Slope and offset come from a
+copy of the det_blocks deck with the replica and the five single limiters
+removed, which reads the first filter node against the phase at the XOR inputs
+at 45, 90 and 135 deg. It gives the same slope as det_blocks to within 0.01.
+The offset is the reading minus the XOR-input phase at 90 deg.
+
+=====  =====================================================================
+Name   XOR
+=====  =====================================================================
+AOI22  adopted design
+TG1    true and complement of each input from matched inverter and pass gate
+       (8 and 4 um), B's pair at 16 and 6 um, selector NMOS 4 um, PMOS 16 um
+TG2    TG1 with the selector PMOS and B's PMOS at 24 um
+TG3    TG2 with B's PMOS at 32 um and A's pair at 12 and 6 um
+TG4    TG2 with a further inverter after each matched inverter and pass gate
+       (16 and 6 um for A, 24 and 8 um for B)
+TG5    inverters only: A's complement from one inverter and its true copy
+       from a second (12 and 4 um), B's likewise (24 and 8 um)
+TG6    TG5 with B's first inverter at 12 and 4 um, second at 32 and 10 um
+TG7    TG5 with B's first inverter at 12 and 4 um, second at 40 and 12 um,
+       selector PMOS 32 um
+TG8    TG5 with B's pair split as in TG4
+=====  =====================================================================
+
+XOR slope and offset from the scratch deck (deg):
+
+=====  =============  =============  =============  =============
+Name   tt             ss_hot         ss_cold        ff_cold
+=====  =============  =============  =============  =============
+AOI22  1.45, +5.2     1.60, +21.0    1.75, +6.0     1.27, -0.3
+TG1    1.20, -13.3    1.25, -12.6    1.37, -27.2    1.08, -13.2
+TG2    1.19, -6.5     1.26, -4.1     1.40, -16.4    1.08, -9.8
+TG3    1.17, +4.2     not run        1.35, -1.5     not run
+TG4    1.31, +3.1     1.44, -0.7     1.53, -8.2     1.12, +1.6
+TG5    1.18, -13.1    1.28, -20.7    1.23, -23.6    1.08, -12.1
+TG6    1.26, +2.0     not run        1.26, -0.4     not run
+TG7    1.25, +4.7     1.26, +0.6     1.23, +6.6     1.15, +3.5
+TG8    1.22, +12.8    1.28, +31.8    1.38, +32.3    1.12, +3.7
+=====  =============  =============  =============  =============
+
+The TG7 row is from det_blocks itself
+(``signoff sim signoff/polar_pa.toml det_blocks --corner C --schematic``),
+which prints 1.45, +5.6 at tt and 1.60, +21.5 at ss_hot for the AOI22.
+
+Tracking error of det_track on the schematic
+(``signoff sim signoff/polar_pa.toml det_track --corner C --schematic --samples 0``).
+Where no figure is printed, the reading lies more than 20 deg from the
+XOR-input phase, and the offset at 1.8 V is given instead.
+
+=====  =============  =============  =============  =============
+Name   tt             ss_hot         ss_cold        ff_cold
+=====  =============  =============  =============  =============
+AOI22  3.34           none (+22.0)   none (+20.5)   6.89
+TG1    3.97           2.05           none (-26.1)   6.67
+TG2    3.60           5.54           none (-24.9)   6.71
+TG3    3.75           8.11           4.56           6.55
+TG5    4.38           none (-19.6,   none (-29.0)   7.19
+                      -20.8 at 0.5 V)
+TG6    4.37           8.09           3.04           7.28
+TG7    4.34           5.34           1.81           7.37
+=====  =============  =============  =============  =============
+
+TG7 is the only attempt that prints a figure at every corner. On the
+extracted core (``signoff sim signoff/polar_pa.toml BENCH --corner C --samples 0``)
+it reads:
+
+=======================================  ======  ======  =======  =======
+Figure                                   tt      ss_hot  ss_cold  ff_cold
+=======================================  ======  ======  =======  =======
+det_track.xor_phase_deg (1.8 V)          75.4    93.5    98.7     51.9
+det_track.xor_phase_0v5_deg              77.8    90.0    94.0     57.1
+det_track.reading_0v5_deg                79.9    92.1    87.2     55.3
+det_track.reading_1v8_deg                77.2    99.5    90.0     49.4
+det_track.phase_change_deg               1.56    3.29    1.83     0.92
+det_track.track_err_deg                  4.24    4.08    1.02     6.90
+det_start.startup_ns                     200.0   none    none     136.7
+=======================================  ======  ======  =======  =======
+
+Against the AOI22 (2.21, 22.8, 13.7 and 6.41 deg, 186 and 130 ns) TG7 brings
+the ss corners in, but tracking at tt rises by 2.0 deg and start-up at tt and
+ff_cold by 14 and 7 ns. At both ss corners det_start still finds the reading
+moving 40 ns before the end of the run. TG7 was therefore not adopted.
+
+The tt figure shows why. With TG7 the reading moves with the XOR-input phase
+to within 0.3 deg at tt and 0.9 deg at ff_cold, but that phase falls by 2.4 deg at tt and
+5.1 deg at ff_cold from 0.5 to 1.8 V while RFOUT advances by 1.6 and 0.9 deg.
+A faithful XOR must then read about 4 deg of error at tt and 6 deg at ff_cold.
+The AOI22's 2.21 deg at tt comes from its own envelope-dependent error
+offsetting part of the channel error. Tracking at tt and ff_cold is therefore
+set by the match of the two limiter channels, and no XOR alone will meet it.
+At ss_cold the XOR-input phase moves 4.7 deg against 1.8 deg for RFOUT, so the
+channel leaves about 3 deg there as well.
+
+At ss_hot TG7's reading still moves 7.4 deg for 3.5 deg of XOR-input phase,
+which the scratch deck's slope of 1.26 does not explain. The signal limiter's
+duty cycle falls to 40 to 43 % at 0.5 V at the ss corners, so the XOR's
+offset probably changes with the input duty cycle as well, but we did not run
+that separately.
+
+The offset moves with every skew between B's two copies. The matched
+inverter and pass gate (TG1 to TG4, TG8) leave the pass-gate copy slow at the
+ss corners, and the inverter-only split (TG5 to TG7) holds the offset within
+7 deg at every corner only when B's second inverter is sized to catch up with
+the first.
