@@ -11,16 +11,17 @@ detector reads the output phase as a DC voltage on the TEST pin, and a small
 SystemVerilog sequencer runs the test modes from a three-wire serial port.
 
 ```
- VDD 1.8 V (drivers, detector)     VDDH 3.3 V (VG2)      VENV 0.5..1.8 V
-                                                                |
- RFIN --> pa_predriver --> pa_core ---------------> DRAIN --> pa_load --> RFOUT (50 ohm)
-          (NAND2, taper)   (final driver, M1, M2,             (feed L, shunt MIM,    |
-             EN            VG2 divider + replica)              series C, traps)      |
-                              | M1 gate                                             |
-                     det_limiter (reference)              det_limiter (signal) <----+
-                              +-------------> det_xor <------------+
-                                                 | HOLD tri-states
-                                   det_filter (two RC sections, ROUTE switch) --> TEST
+ VDD 1.8 V (drivers, detector)     VDDH 3.3 V (VG2, buffer)      VENV 0.5..1.8 V
+                                                                   |
+ RFIN --> pa_predriver --> pa_core -----------------> DRAIN --> pa_load --> RFOUT (50 ohm)
+          (NAND2, taper)   (final driver, M1, M2,               (feed L, shunt MIM,   |
+             EN  |         VG2 divider + two replicas)           series C, traps)     |
+                 |                                                                    |
+          det_replica (half bridge from VENV) --> det_limiter    det_limiter <--------+
+                                                  (reference)    (signal)
+                                                       +--> det_xor <--+
+                                                               |
+          det_filter (two RC sections, T-switch on HOLD, 5 pF) --> det_buffer (VDDH) --> TEST
  SCLK SDI CSB RST_N --> pa_test_seq --> EN DET_EN HOLD ROUTE (through kit buffers)
 ```
 
