@@ -69,7 +69,7 @@ save ck rep1 rep2 rep3 lrep1 lrep2 lrep3 sin1 lim1 lim2 lim3 lim4 lim5 xa xb xf 
 tran 1p 75n 0 2p
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata det_blocks.dat ck rep1 rep2 rep3 lrep1 lrep2 lrep3 sin1 lim1 lim2 lim3 lim4 lim5 xa xb xf vdd
 .endc
 .end

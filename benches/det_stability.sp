@@ -129,7 +129,7 @@ let hold_deg = 180/pi*cph(t_hold)
 
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata det_stability.dat sig_db sig_deg ref_db ref_deg buflow_db buflow_deg bufmid_db bufmid_deg bufhigh_db bufhigh_deg hold_db hold_deg
 .endc
 .end

@@ -45,7 +45,7 @@ tran 2p 260n 0 5p
 
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 let xor_sig = v(xpa.sig)
 let xor_ref = v(xpa.ref)
 wrdata det_start.dat rfin_src rfout vdd test det_en xor_sig xor_ref

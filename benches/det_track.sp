@@ -53,7 +53,7 @@ let xor_ref = v(xpa.ref)
 let filter = v(xpa.xfilt.f2)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata det_track.dat rfin_src rfout venv vdd test hold xor_sig xor_ref filter
 .endc
 .end

@@ -47,6 +47,6 @@ let x = v(xpa.xcore.x)
 let g1 = v(xpa.g1)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata pa_sweep.dat rfin_src rfout venv ienv vdd idd vddh iddh drain x vg2 g1
 .endc

@@ -70,7 +70,7 @@ let xor_sig = v(xpa.sig)
 let xor_ref = v(xpa.ref)
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata polar_run.dat rfin_src rfout venv vdd test en det_en hold route xor_sig xor_ref
 .endc
 .end

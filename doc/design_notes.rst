@@ -1159,8 +1159,9 @@ node of the replica stack is merged with the divider tap (the rmid bar runs acro
 rep2's source). LVS matches, and on a patched copy pa_sweep at tt (extracted core) reads
 M2's gate-source voltage at the current peak 1.98 V against 2.52 V, yet a phase spread of
 only 3.57 deg. The high-pass load holds the phase with M2 near saturation too (the
-conventional bench reads 5.69 deg at tt on the schematic), so this slip no longer fails
-phase_spread. The fault stays in and is listed as a miss.
+conventional bench reads 5.69 deg at tt on the schematic). The fault is still caught in
+the CI sign-off, but only at ss_hot, where a window of the patched sweep falls more than
+3 dB below its expected output and pa_sweep withholds the spread.
 
 Test read against the XOR inputs
 --------------------------------
