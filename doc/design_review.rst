@@ -44,15 +44,18 @@ case in this project, or says plainly what is still open.
      - XOR ripple with one 5 to 10 ns pole, frozen by hold, exceeds its share.
      - serious
      - Two RC sections in det_filter.
-     - det_track prints ``ripple_deg`` before hold (0.26 to 0.30 deg pk-pk at tt,
-       over its 0.1 deg share; open, listed in the pending file with the detector).
+     - det_track prints ``ripple_deg`` at the filter's first section before hold
+       (0.31 to 0.54 deg pk-pk over the corners in the CI run of 2026-12-23). The
+       hold capacitor sits behind the second section, and the tracking row, which
+       carries the ripple, is open in the pending file.
    * - 5
      - Unmatched inverter delays move the XOR operating point past its fold over
        the corners.
      - serious
-     - The reference passes through a second det_limiter on M1's gate.
-     - det_track prints ``xor_phase_deg`` at every corner (89 to 96 deg at tt, 6 to 12 deg at
-       ss_hot, where the XOR stops toggling; open with the detector).
+     - The reference passes through a second det_limiter, fed by the replica.
+     - det_track prints ``xor_phase_deg`` at every corner: 74 to 77 deg at tt, 92 to
+       96 at ss_hot, 98 to 101 at ss_cold and 51 to 53 at ff_cold (CI run of
+       2026-12-23, extracted core), inside 45 to 135 deg.
    * - 6
      - With EN never asserted, RFOUT leakage follows RFIN, and a phase figure could
        pass with the PA off.
@@ -73,9 +76,9 @@ case in this project, or says plainly what is still open.
        8 dBm at ss_hot for R_drain = 250 ohm.
      - serious
      - R_drain 150 ohm; typical targets restated.
-     - pa_sweep at every corner on the schematic (9.85 dBm at ss_hot after the
-       retune to a high-pass match at 100 ohm). The run on the extracted core is open
-       until the core is drawn.
+     - pa_sweep at every corner on the extracted core: 9.77 dBm at ss_hot and
+       36.5 % at ff_cold (CI run of 2026-12-23, high-pass match, R_drain about
+       88 ohm).
    * - 9
      - A drive feedthrough of 10 % of the 0.5 V output gives 4 to 6 deg of spread.
      - serious
@@ -88,8 +91,9 @@ case in this project, or says plainly what is still open.
      - serious
      - Readings at 0.5 and 1.8 V only, detector running from the operating point;
        start-up in det_start.
-     - The CI wall time is recorded in the README. The run on the extracted core
-       waits for the drawn core.
+     - One extracted det_track run took 80 s against 25 s on the schematic, and the
+       whole CI run with 40 extracted det_track samples took 1347 s, so the sample
+       plan stays. The CI wall time is recorded in the README.
    * - 11
      - Settle 0 at 50 MHz is shorter than the detector's start-up.
      - minor

@@ -27,59 +27,79 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
 
 ## Results
 
-Figures are from the whole `signoff run signoff/polar_pa.toml` of the CI run on
-2026-12-22, on the schematic (estimated wire loads, junction areas from the fingers),
-over the corners tt, ss_hot, ss_cold and ff_cold. No layout has been drawn or
-extracted yet, and no figure comes from the model.
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone (wall time
+1347 s on 8 cores), over the corners tt, ss_hot, ss_cold and ff_cold. The core
+(final driver, M1, M2, VG2 bias) is drawn and extracted (capacitance only), and every
+bench of the macro simulates that extracted core with the other blocks from their
+schematics ("extracted core" below). No figure comes from the model. The drawn core's
+own sign-off (`signoff run signoff/pa_core.toml`) ends in SIGNOFF PASS: DRC with KLayout
+and Magic, LVS, extraction, core_de_1v8 at every corner and its planted strap fault. The
+macro's sign-off ends in SIGNOFF OPEN, with every miss listed in `signoff/pending`.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| Output power at 1.8 V | >= 8 dBm, extracted | 8.02 dBm (ss_hot) | schematic | met on the schematic only |
-| Drain efficiency at 1.8 V | >= 30 %, extracted | 32.2 % (ss_hot) | schematic | met on the schematic only |
-| Drain efficiency at 0.5 V | >= 12 % | 16.1 % (tt) | schematic | met |
-| Phase spread 0.5 to 1.8 V | <= 10 deg | 8.0 deg (ss_hot) | schematic | met |
-| Amplitude error | <= 1.5 dB | 1.18 dB (ff_cold) | schematic | met |
-| M2 gate-drain peak | <= 5.5 V | 1.58 V (ff_cold) | schematic | met |
-| Total power at 1.8 V, detector off | <= 60 mW at tt | 34.6 mW (tt) | schematic | met |
-| Polar run phase error, typical | <= 10 deg | 6.4 deg (tt) | schematic | met |
-| Polar run phase error, corners | <= 10 deg | no value at ss_hot, ss_cold | schematic | open |
-| Detector tracking, mismatch | <= 3 deg | 19.0 to 22.9 deg at ff_cold; no value at tt, ss_hot, ss_cold, where the reading is more than 20 deg from the phase it reads | schematic | open |
-| Detector start-up | <= 200 ns | 174 ns (ss_cold); no value at tt and ss_hot, where the reading is 33 and 73 deg off | schematic | open |
-| Envelope step settling (stretch) | <= 20 ns | 2.0 ns (tt) | schematic | met |
-| Conventional cascode spread (recorded) | none | 16.5 to 20.2 deg, 19.6 at tt | schematic | recorded |
+| Output power at 1.8 V | >= 8 dBm | 9.77 dBm (ss_hot) | extracted core | met |
+| Drain efficiency at 1.8 V | >= 30 % | 36.5 % (ff_cold) | extracted core | met |
+| Drain efficiency at 1.8 V, core alone (core_de_1v8) | >= 30 % | 36.5 % (ff_cold) | extracted core | met |
+| Drain efficiency at 0.5 V | >= 12 % | 22.8 % (ff_cold) | extracted core | met |
+| Phase spread 0.5 to 1.8 V | <= 10 deg | 4.08 deg (ss_hot) | extracted core | met |
+| Amplitude error | <= 1.5 dB | 0.45 dB (ss_hot) | extracted core | met |
+| M2 gate-drain peak | <= 5.5 V | 0.70 V (ss_cold) | extracted core | met |
+| Total power at 1.8 V, detector off | <= 60 mW at tt | 44.2 mW (tt) | extracted core | met |
+| Node X peak (our row) | <= 1.98 V | 1.89 V (ff_cold) | extracted core | met |
+| Polar run phase error, typical | <= 10 deg | 2.26 deg (tt) | extracted core | met |
+| Polar run phase error, corners | <= 10 deg | 2.05 deg at ff_cold; no value at ss_hot and ss_cold, where the test read fails its check | extracted core | open |
+| Detector tracking, 10 samples a corner | <= 3 deg | 2.55 to 5.90 deg at tt, 5.57 to 8.26 at ff_cold, up to 9.85 (ss_hot) and 12.2 (ss_cold) where printed | extracted core | open |
+| Detector start-up | <= 200 ns | 184.5 ns (tt), 129.3 ns (ff_cold); no value at ss_hot and ss_cold | extracted core | open |
+| Detector loops, least phase margin | >= 60 deg | 62.4 deg (tt) | schematic (detector blocks) | met |
+| Held reading droop over 1 ms (our row) | <= 0.3 deg | 0.0099 deg (ss_hot) | schematic (detector blocks) | met |
+| Envelope step settling (stretch) | <= 20 ns | 1.64 ns (tt) | extracted core | met |
+| Conventional cascode spread (recorded) | none | 3.85 deg at tt, 2.36 at ss_cold; no value at ss_hot and ff_cold | extracted core | recorded |
 
-The conventional cascode (VG2 forced to 1.5 V) spreads by 19.6 deg at tt, against 6.4 deg
-with M2 in triode. The rows of the model and of the sequencer's own benches and flow are
-not built yet. Every open item, with its reason and best figure, is listed in
-`signoff/pending`, which CI prints after the verdict.
+The rows of the model and of the sequencer's own benches and flow are not built yet.
+
+The load is a high-pass match (4.1 nH feed as its shunt arm, a 2.72 pF coupling MIM
+stack, series traps at 2f0 and 3f0), retuned so that the drain stays capacitive at every
+MIM corner. It holds the phase so well that the conventional cascode (VG2 forced to
+1.5 V) spreads only 3.85 deg at tt, against 2.09 to 4.08 deg with M2 in triode, while it
+loses 5 dB of output (6.44 dBm at tt). The stage is still hard-switched: M1 turns on at
+80 to 98 % of the drain peak. At 1.8 V, H2 at RFOUT is -28.6 dBc at tt and -17.4 dBc at
+ff_cold, and the feedthrough at VENV = 0 reads -20.2 to -23.5 dB of the 0.5 V output
+against a -35 dB budget (a diagnostic while the spread holds).
 
 ![Phase and output power against envelope](doc/pa_sweep.png)
 
 The plot is made by `doc/plot_sweep.py` from the pa_sweep post logs of the same run
 (`python3 doc/plot_sweep.py build/signoff/polar_pa/spec doc/pa_sweep.png`), on the
-schematic.
+extracted core.
 
-Diagnostics of the typical sweep (pa_sweep at tt, schematic): M2 at the switch current
-peak has VGS 2.58 V and VDS 0.22 V (triode), VG2 ripple is 24 mV, and the feedthrough at
-VENV = 0 is -20.6 dB of the 0.5 V output, short of its -35 dB budget.
+![Drawn core](doc/pa_core_layout.png)
+
+The layout plot is made by `python3 doc/plot_layout.py build/gds/pa_core.gds
+doc/pa_core_layout.png` from the GDS that `make layout` writes. The core covers
+24307 um2.
 
 ## Use
 
 ```
-make          # typical envelope sweep of the whole macro, with its table of figures
-make test     # what CI runs: the co-simulation build, the sequencer's Icarus bench,
-              # the measurement unit tests and the whole sign-off
+make            # typical envelope sweep of the whole macro, with its table of figures
+make layout     # draws the core: build/gds/pa_core.gds (never committed)
+make test       # what CI runs: the co-simulation build, the sequencer's Icarus bench,
+                # the measurement unit tests, then the sign-off of the drawn core and
+                # of the whole macro
+make crossings  # the corner crossings, outside CI (doc/crossings.rst)
 ```
 
 The sign-off is the machine's `signoff` command, a tool the project needs but does not
-contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. While open
-rows stand in `signoff/pending` it ends with SIGNOFF FAIL or SIGNOFF OPEN, and no
-release is cut. `.ci/run` took 319 s of wall time on 8 cores, the sign-off's spec check 296 s of it,
-and it prints its own wall time at the end.
+contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. The drawn
+core (signoff/pa_core.toml) ends in SIGNOFF PASS. The macro (signoff/polar_pa.toml)
+ends in SIGNOFF OPEN or SIGNOFF FAIL while open rows stand in `signoff/pending`, and no
+release is cut. `.ci/run` prints its own wall time at the end.
 
 Other tools used as installed on the machine: ngspice 45 with d_cosim and Icarus
-Verilog (the sequencer runs inside the transistor benches), the SKY130 kit under
-`$PDK_ROOT`, Python 3 with numpy and pytest.
+Verilog (the sequencer runs inside the transistor benches), Magic and Netgen (through
+signoff's extraction and LVS), KLayout and its Python module (the layout script and
+DRC), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest.
 
 ## Layout of the repository
 
@@ -90,7 +110,8 @@ Verilog (the sequencer runs inside the transistor benches), the SKY130 kit under
 | `benches/` | ngspice decks and the post scripts that turn their records into figures |
 | `tests/` | unit tests of the post scripts, and the sequencer's Icarus bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `layout/` | the klayout.db script that draws the core |
+| `doc/` | design review, design notes, corner crossings and the plots with their scripts |
 
 ## Sequencer commands
 
