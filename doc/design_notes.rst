@@ -1099,11 +1099,12 @@ AOI22  3.34           none (+22.0)   none (+20.5)   6.89
 TG1    3.97           2.05           none (-26.1)   6.67
 TG2    3.60           5.54           none (-24.9)   6.71
 TG3    3.75           8.11           4.56           6.55
-TG5    4.38           none (-19.6,   none (-29.0)   7.19
-                      -20.8 at 0.5 V)
+TG5    4.38           none (-19.6)   none (-29.0)   7.19
 TG6    4.37           8.09           3.04           7.28
 TG7    4.34           5.34           1.81           7.37
 =====  =============  =============  =============  =============
+
+TG5 at ss_hot also read 20.8 deg low at 0.5 V.
 
 TG7 is the only attempt that prints a figure at every corner. On the
 extracted core (``signoff sim signoff/polar_pa.toml BENCH --corner C --samples 0``)
