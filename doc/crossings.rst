@@ -234,3 +234,65 @@ above, and phase_margin_deg is then 71.9, 69.0, 67.9 and 83.3 deg.
      - 0.05
 
 The hold_droop row holds at every crossing.
+
+Whole run of the crossings
+--------------------------
+
+``make crossings`` was run once on 2026-12-23 on the final design (extracted core, the
+detector with the limiter's input stage on its own header). It took 131 s on 8 cores
+and ended in SIGNOFF FAIL, because detector start-up fails at two crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pout 1.8 V (dBm)
+     - DE 1.8 V (%)
+     - DE 0.5 V (%)
+     - Phase spread (deg)
+     - Node X peak (V)
+     - Start-up (ns)
+     - Least loop margin (deg)
+     - Droop (deg)
+   * - ss_cold_1v98
+     - 12.02
+     - 37.2
+     - 25.0
+     - 3.12
+     - 1.81
+     - 164.8
+     - 73.7
+     - 0.0001
+   * - ff_hot_1v62
+     - 10.70
+     - 38.9
+     - 24.4
+     - 5.43
+     - 1.57
+     - none (fails)
+     - 69.0
+     - 0.014
+   * - ss_hot_rc_low
+     - 9.81
+     - 40.3
+     - 26.8
+     - 7.16
+     - 1.54
+     - none (fails)
+     - 67.9
+     - 0.014
+   * - ff_cold_rc_high
+     - 12.40
+     - 35.7
+     - 24.8
+     - 3.45
+     - 1.81
+     - 182.1
+     - 83.6
+     - 0.00002
+
+Every row of the power path holds at every crossing. Both crossings at 1.62 V and 85 C
+fail start-up the way the locked ss corners do: the test reading is still moving 40 ns
+before the end of det_start, and at ss_hot_rc_low it also lies 20.1 deg from the
+XOR-input phase. This is the open slow-supply problem of the detector, listed with the
+detector's rows in the pending file.
