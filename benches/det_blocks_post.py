@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import numpy as np
@@ -18,9 +17,7 @@ COLUMNS = (["ck", "sin1", "xa", "xb", "xf", "vdd"] + list(ENVELOPES)
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(description="Figures of the det_blocks bench.")
-    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/det_blocks.dat)")
-    return parser.parse_args(argv)
+    return rfmeas.record_parser("det_blocks").parse_args(argv)
 
 
 def phasor(data, name, start):
@@ -79,7 +76,11 @@ def measure(data):
 
 def main(argv=None):
     arguments = parse_arguments(argv)
-    return rfmeas.report("det_blocks_post", lambda: rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_blocks.dat"), COLUMNS), measure)
+
+    def read():
+        return rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_blocks.dat"), COLUMNS)
+
+    return rfmeas.report("det_blocks_post", read, measure)
 
 
 if __name__ == "__main__":

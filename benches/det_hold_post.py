@@ -1,4 +1,3 @@
-import argparse
 import sys
 
 import numpy as np
@@ -16,9 +15,7 @@ COLUMNS = ["vdd", "test", "hold"]
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(description="Figures of the det_hold bench.")
-    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/det_hold.dat)")
-    return parser.parse_args(argv)
+    return rfmeas.record_parser("det_hold").parse_args(argv)
 
 
 def reading_at(data, start_ns, stop_ns):
@@ -53,7 +50,11 @@ def measure(data):
 
 def main(argv=None):
     arguments = parse_arguments(argv)
-    return rfmeas.report("det_hold_post", lambda: rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_hold.dat"), COLUMNS), measure)
+
+    def read():
+        return rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_hold.dat"), COLUMNS)
+
+    return rfmeas.report("det_hold_post", read, measure)
 
 
 if __name__ == "__main__":

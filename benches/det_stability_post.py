@@ -1,10 +1,8 @@
-import argparse
 import sys
 
 import numpy as np
 
 import rfmeas
-from rfmeas import MeasurementError
 
 # LOOPS IN THE DET_STABILITY RECORD
 MARGIN_LOOPS = {                   # loop name: (gain column in dB, phase column in deg)
@@ -20,9 +18,7 @@ LOW_PHASE_LIMIT_DEG = 45.0         # a negative-feedback return ratio starts thi
 
 
 def parse_arguments(argv):
-    parser = argparse.ArgumentParser(description="Figures of the det_stability bench.")
-    parser.add_argument("--data", help="wrdata file (default $SIGNOFF_DIR/det_stability.dat)")
-    return parser.parse_args(argv)
+    return rfmeas.record_parser("det_stability").parse_args(argv)
 
 
 def read_record(path):
@@ -100,7 +96,11 @@ def measure(data):
 
 def main(argv=None):
     arguments = parse_arguments(argv)
-    return rfmeas.report("det_stability_post", lambda: read_record(rfmeas.data_path(arguments.data, "det_stability.dat")), measure)
+
+    def read():
+        return read_record(rfmeas.data_path(arguments.data, "det_stability.dat"))
+
+    return rfmeas.report("det_stability_post", read, measure)
 
 
 if __name__ == "__main__":

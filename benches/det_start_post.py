@@ -33,8 +33,6 @@ def measure(data, arguments):
     start = rfmeas.window_ending(FINAL_END_NS, WINDOW_PERIODS)
     vdd = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
     output = rfmeas.fundamental(time, data["rfout"], start, WINDOW_PERIODS)
-    signal = rfmeas.fundamental(time, data["xor_sig"], start, WINDOW_PERIODS)
-    reference = rfmeas.fundamental(time, data["xor_ref"], start, WINDOW_PERIODS)
 
     enabled = enable_time(time, data["det_en"], vdd)
     final = rfmeas.reading_deg(time, data["test"], data["vdd"], start, WINDOW_PERIODS)
@@ -48,9 +46,11 @@ def measure(data, arguments):
     if note:
         notes.append(f"final window: {note}")
     # A detector that never toggles also settles, so its final reading must be real.
-    mismatch = (rfmeas.reading_mismatch(final, signal, reference, label="XOR-input")
-                if min(abs(signal), abs(reference)) > 1e-3
-                else "an XOR input does not toggle in the final window")
+    try:
+        signal, reference = rfmeas.xor_inputs(data, start, WINDOW_PERIODS, "in the final window")
+        mismatch = rfmeas.reading_mismatch(final, signal, reference)
+    except MeasurementError as error:
+        mismatch = str(error)
     if mismatch:
         notes.append(mismatch)
     if outside.size and time[outside[-1]] > (FINAL_END_NS - STEADY_NS) * 1e-9:

@@ -1,7 +1,6 @@
 import sys
 
 import rfmeas
-from rfmeas import MeasurementError
 
 # SCHEDULE OF THE DET_TRACK DECK
 # Each window is the last WINDOW_PERIODS carrier periods before its end time (ns).
@@ -13,7 +12,6 @@ WINDOW_PERIODS = 12
 VENV_TOLERANCE_MV = 30.0
 
 COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "xor_sig", "xor_ref", "filter"]
-XOR_LABEL = "XOR-input"
 
 
 def parse_arguments(argv):
@@ -29,11 +27,8 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
     start = window_start(phase_end)
     drive, output = rfmeas.drive_and_output(data, level, start, WINDOW_PERIODS,
                                             VENV_TOLERANCE_MV)
-    signal = rfmeas.fundamental(time, data["xor_sig"], start, WINDOW_PERIODS)
-    reference = rfmeas.fundamental(time, data["xor_ref"], start, WINDOW_PERIODS)
-    if min(abs(signal), abs(reference)) < 1e-3:
-        raise MeasurementError(
-            f"an XOR input does not toggle in the window ending at {phase_end:g} ns")
+    signal, reference = rfmeas.xor_inputs(data, start, WINDOW_PERIODS,
+                                          f"in the window ending at {phase_end:g} ns")
 
     reading = rfmeas.reading_deg(time, data["test"], data["vdd"], window_start(read_end),
                                  WINDOW_PERIODS)
@@ -46,7 +41,7 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
                   * 180.0 / rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS),
         "note": (rfmeas.amplitude_gate(
                      abs(output), rfmeas.expected_amplitude(expect_amp_1v8, level))
-                 or rfmeas.reading_mismatch(reading, signal, reference, label=XOR_LABEL)),
+                 or rfmeas.reading_mismatch(reading, signal, reference)),
     }
 
 

@@ -24,7 +24,6 @@ VENV_TOLERANCE_MV = 30.0
 HOLD_DRIFT_DEG = 0.5          # held reading while the envelope moves
 
 COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "hold", "xor_sig", "xor_ref"]
-XOR_LABEL = "XOR-input"
 
 
 def parse_arguments(argv):
@@ -86,10 +85,7 @@ def measure_test_read(data):
     hold_after = np.min(rfmeas.window_values(time, data["hold"], after, WINDOW_PERIODS))
     vdd = rfmeas.window_mean(time, data["vdd"], after, WINDOW_PERIODS)
 
-    signal = rfmeas.fundamental(time, data["xor_sig"], before, WINDOW_PERIODS)
-    reference = rfmeas.fundamental(time, data["xor_ref"], before, WINDOW_PERIODS)
-    if min(abs(signal), abs(reference)) < 1e-3:
-        raise MeasurementError("an XOR input does not toggle before hold")
+    signal, reference = rfmeas.xor_inputs(data, before, WINDOW_PERIODS, "before hold")
 
     held = reading_deg(data, before)
     result = {
@@ -100,8 +96,7 @@ def measure_test_read(data):
     notes = []
     if hold_before > 0.5 * vdd or hold_after < 0.5 * vdd:
         notes.append("HOLD is not low before the hold time and high after it")
-    mismatch = rfmeas.reading_mismatch(result["test_reading_deg"], signal, reference,
-                                       label=XOR_LABEL)
+    mismatch = rfmeas.reading_mismatch(result["test_reading_deg"], signal, reference)
     if mismatch:
         notes.append(mismatch)
     if abs(result["test_hold_drift_deg"]) > HOLD_DRIFT_DEG:

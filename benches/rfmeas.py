@@ -209,15 +209,22 @@ def reading_deg(time, test, vdd, start, periods, f0=F0):
     return window_mean(time, test, start, periods, f0) * 180.0 / supply
 
 
-def reading_mismatch(reading, output, gate, tolerance_deg=READING_TOLERANCE_DEG,
-                     label="M1-gate-to-RFOUT"):
+def xor_inputs(data, start, periods, where):
+    """Phasors of the XOR's signal and reference inputs (columns xor_sig, xor_ref)."""
+    signal = fundamental(data["time"], data["xor_sig"], start, periods)
+    reference = fundamental(data["time"], data["xor_ref"], start, periods)
+    if min(abs(signal), abs(reference)) < 1e-3:
+        raise MeasurementError(f"an XOR input does not toggle {where}")
+    return signal, reference
+
+
+def reading_mismatch(reading, signal, reference, tolerance_deg=READING_TOLERANCE_DEG):
     """Why a test reading cannot stand, or None when it matches the size of the
-    phase of one phasor against the other (the XOR reads its size) within the
-    tolerance."""
-    expected = abs(phase_deg(output, gate))
+    phase between the XOR inputs (the XOR reads its size) within the tolerance."""
+    expected = abs(phase_deg(signal, reference))
     if abs(reading - expected) > tolerance_deg:
         return (f"test reading {reading:.2f} deg is {reading - expected:+.2f} deg from the"
-                f" {label} phase {expected:.2f} deg (tolerance {tolerance_deg:g} deg)")
+                f" XOR-input phase {expected:.2f} deg (tolerance {tolerance_deg:g} deg)")
     return None
 
 
@@ -265,10 +272,16 @@ def print_note(text):
 
 # POST SCRIPTS
 
-def argument_parser(bench, expect_amp_1v8=EXPECT_AMP_1V8):
-    """Options that every post script takes: its record and the expected output."""
+def record_parser(bench):
+    """The option that every post script takes: its record."""
     parser = argparse.ArgumentParser(description=f"Figures of the {bench} bench.")
     parser.add_argument("--data", help=f"wrdata file (default $SIGNOFF_DIR/{bench}.dat)")
+    return parser
+
+
+def argument_parser(bench, expect_amp_1v8=EXPECT_AMP_1V8):
+    """Options of a post script that judges RFOUT: its record and the expected output."""
+    parser = record_parser(bench)
     parser.add_argument("--expect-amp-1v8", type=float, default=expect_amp_1v8,
                         help="expected RFOUT peak amplitude at 1.8 V, in V")
     return parser
