@@ -11,7 +11,7 @@ CORE_CONFIG := signoff/pa_core.toml
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
 
-.PHONY: sweep cosim layout test rtl-test unit signoff crossings clean
+.PHONY: sweep cosim layout test rtl-test unit signoff crossings seq seq-flow clean
 
 # Typical envelope sweep of the whole macro, with its table of figures
 sweep: cosim layout
@@ -53,6 +53,15 @@ signoff: cosim layout
 crossings: cosim layout
 	$(SIGNOFF) run signoff/crossings.toml --only spec -v > $(BUILD)/crossings.log; \
 	status=$$?; cat $(BUILD)/crossings.log; exit $$status
+
+# Sequencer reset test and bench around the model
+seq:
+	$(SIGNOFF) sim $(CONFIG) seq_reset --corner tt
+	$(SIGNOFF) sim $(CONFIG) seq_bench --corner tt
+
+# Stock OpenROAD flow on the sequencer, about a minute
+seq-flow:
+	$(SIGNOFF) sim $(CONFIG) seq_flow --corner tt
 
 $(BUILD):
 	mkdir -p $@

@@ -69,8 +69,11 @@ case in this project, or says plainly what is still open.
      - serious
      - CSB high clears the bit counter asynchronously; bits after the eighth are
        ignored until CSB rises.
-     - The Icarus bench of the sequencer (``make rtl-test``): short frame, long
-       frame, reserved mode, reset in a frame, settle 0 and 63.
+     - seq_bench around the model, with directed and random short and long
+       frames, reserved mode, resets in frames and settle counts, CSB glitches,
+       settle 0 and 63 and SDI idle at 0 and 1 (row sequencer_bench). The directed
+       bench of ``make rtl-test`` keeps its short frame, long frame, reserved
+       mode, reset and settle cases.
    * - 8
      - The efficiency chain closes near 0.40, not 0.5, and the output falls below
        8 dBm at ss_hot for R_drain = 250 ohm.
@@ -98,7 +101,9 @@ case in this project, or says plainly what is still open.
      - Settle 0 at 50 MHz is shorter than the detector's start-up.
      - minor
      - Wait (settle + 1) x 16 SCLK cycles.
-     - The Icarus bench checks the wait for settle 0 and 63.
+     - seq_bench checks hold on every SCLK cycle of settle 0 and 63, and the
+       held reading against the model's. The planted fault fault_settle_short
+       ends the count one edge early, and seq_bench then prints 492 failures.
    * - 12
      - VG2 ripple from M2's gate-drain and channel charge with 20 pF decoupling.
      - minor
