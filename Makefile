@@ -11,7 +11,7 @@ CORE_CONFIG := signoff/pa_core.toml
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
 
-.PHONY: sweep cosim layout test rtl-test unit signoff crossings clean
+.PHONY: sweep cosim layout test rtl-test unit signoff crossings datasheet clean
 
 # Typical envelope sweep of the whole macro, with its table of figures
 sweep: cosim layout
@@ -53,6 +53,18 @@ signoff: cosim layout
 crossings: cosim layout
 	$(SIGNOFF) run signoff/crossings.toml --only spec -v > $(BUILD)/crossings.log; \
 	status=$$?; cat $(BUILD)/crossings.log; exit $$status
+
+# Plots and the table of characteristics from finished sign-off runs, outside CI.
+# LABEL names the run's date and source, as in LABEL="CI run of 2026-12-23, extracted core".
+RUN      ?= $(BUILD)/signoff/polar_pa
+CORE_RUN ?= $(BUILD)/signoff/pa_core
+LABEL    ?=
+
+datasheet: layout
+	@test -n "$(LABEL)" || { echo 'make datasheet needs LABEL="date and source of the run"' >&2; exit 1; }
+	$(PYTHON) doc/plot_datasheet.py --run $(RUN) --label "$(LABEL)"
+	$(PYTHON) doc/characteristics.py --run $(RUN) $(if $(CORE_RUN),--core-run $(CORE_RUN)) --label "$(LABEL)"
+	$(KLAYOUT_PYTHON) doc/plot_layout.py $(BUILD)/gds/pa_core.gds doc/pa_core_layout.png
 
 $(BUILD):
 	mkdir -p $@

@@ -1,0 +1,275 @@
+mirel-polar datasheet
+=====================
+
+mirel-polar is a cascode class-E power amplifier macro on SKY130 for a body-worn
+2.44 GHz polar transmitter. The phase-modulated clock (RFIN) drives switch M1 through
+a tapered inverter buffer, and the envelope (VENV, 0.5 to 1.8 V) is the drain supply.
+Cascode M2 is a thick-oxide device whose gate (VG2) is held high enough that M2 stays
+in triode as a near-constant resistance at every envelope, which keeps the output
+phase flat (Vdd/PM correction, after Tsou, Wuen and Wen, "A Design of CMOS Class-E
+Power Amplifier with Phase Correction for EER/Polar Systems", IEICE Trans. Electron.,
+2010, section 2.2). A phase detector, off in normal operation, reads the output phase
+as a DC voltage on the TEST pin, and a small sequencer runs the test modes from a
+three-wire serial port.
+
+In use, the envelope modulator drives VENV and the phase path drives RFIN, and the
+macro delivers the product of the two into a 50 ohm load at RFOUT. The output
+amplitude follows VENV within the amplitude tracking row below, and the output phase
+moves with VENV by no more than the phase spread row. The core (final driver, M1, M2 and VG2 bias) is drawn
+and every figure marked "extracted core" simulates its extracted netlist with the
+other blocks from their schematics.
+
+Block diagram
+-------------
+
+::
+
+    VDD 1.8 V (drivers, detector)     VDDH 3.3 V (VG2, buffer)      VENV 0.5..1.8 V
+                                                                      |
+    RFIN --> pa_predriver --> pa_core -----------------> DRAIN --> pa_load --> RFOUT (50 ohm)
+             (NAND2, taper)   (final driver, M1, M2,               (feed L, shunt MIM,   |
+                EN  |         VG2 divider + two replicas)           series C, traps)     |
+                    |                                                                    |
+             det_replica (half bridge from VENV) --> det_limiter    det_limiter <--------+
+                                                     (reference)    (signal)
+                                                          +--> det_xor <--+
+                                                                  |
+             det_filter (two RC sections, T-switch on HOLD, 5 pF) --> det_buffer (VDDH) --> TEST
+    SCLK SDI CSB RST_N --> pa_test_seq --> EN DET_EN HOLD ROUTE (through kit buffers)
+
+Ports
+-----
+
+The analog macro (``polar_pa``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 20 52
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - RFIN
+     - in
+     - 0 to VDD
+     - Phase-modulated clock at 2.44 GHz, from a 50 ohm source
+   * - VENV
+     - supply
+     - 0.5 to 1.8 V
+     - Envelope, the drain supply of M2 through the feed inductor
+   * - VDD
+     - supply
+     - 1.8 V +-10 %
+     - Predriver, final driver and detector
+   * - VDDH
+     - supply
+     - 3.3 V +-10 %
+     - VG2 bias (tens of uA), and det_buffer in test mode (at most 0.5 mA)
+   * - VSS
+     - ground
+     - 0 V
+     - Ground
+   * - RFOUT
+     - out
+     - 50 ohm
+     - RF output
+   * - TEST
+     - analog out
+     - 0 to VDD
+     - Detector reading while ROUTE is asserted, high impedance otherwise
+   * - EN, DET_EN, HOLD, ROUTE
+     - in
+     - CMOS, 0 to VDD
+     - Enables of the predriver and detector, hold and routing, from pa_test_seq
+       through sky130_fd_sc_hd__buf_2
+   * - VG2
+     - analog
+     - about 2.7 V at tt
+     - Cascode bias monitor, left open in use
+
+The sequencer (``pa_test_seq``, one clock domain):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 20 52
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - SCLK
+     - in
+     - CMOS
+     - Serial clock, up to 50 MHz
+   * - SDI
+     - in
+     - CMOS
+     - Serial data, sampled on SCLK rising
+   * - CSB
+     - in
+     - CMOS
+     - Frame select, active low
+   * - RST_N
+     - in
+     - CMOS
+     - Asynchronous reset, active low, clears every output
+   * - pa_en, det_en, hold, route
+     - out
+     - CMOS
+     - Drive EN, DET_EN, HOLD and ROUTE of the macro
+
+The VG2 bias is on whenever VDDH is present, so EN only gates the predriver and holds
+M1 off.
+
+Operating conditions
+--------------------
+
+The macro is specified at four corners. Every row is judged at all four unless its
+limit names fewer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - VDDH (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8
+     - 3.3
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62
+     - 3.0
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.62
+     - 3.0
+     - -20
+     - high
+   * - ff_cold
+     - ff
+     - 1.98
+     - 3.6
+     - -20
+     - low
+
+VENV spans 0.5 to 1.8 V at every corner. Phase is the output fundamental against the
+drive clock at the bench input, and drain efficiency is output power over the power
+drawn from VENV. The crossings of supply against process and of passives against
+transistors were run once outside CI (Corner crossings note). Every power-path row
+holds there, while the detector start-up misses at two of them.
+
+Sequencer
+---------
+
+An 8-bit command is shifted in MSB first on SCLK rising while CSB is low, and acts at
+the eighth bit. CSB high clears the bit counter asynchronously, and bits after the
+eighth are ignored until CSB rises, so a frame cut short or overlong never shifts the
+next command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Bits
+     - Field
+     - Meaning
+   * - 7:6
+     - mode
+     - 00 off, 01 transmit (pa_en), 10 test read (pa_en, det_en and route at once,
+       then hold after the settle count), 11 off
+   * - 5:0
+     - settle
+     - A test read asserts hold after (settle + 1) x 16 SCLK cycles
+
+SCLK runs at up to 50 MHz, where settle 0 gives 320 ns and settle 63 gives 20.5 us.
+The tester must keep SCLK running through the settle count, because the count
+advances on SCLK.
+
+Test mode
+---------
+
+A test read measures the size of the phase between the output and the drive, as
+seen through the detector's two matched channels. The signal limiter takes a tap of
+RFOUT, the reference limiter takes a replica of the drive clock whose amplitude
+follows VENV, and the XOR of the two is filtered onto a hold capacitor and buffered
+onto TEST. The reading in degrees is V(TEST) x 180 / VDD. It carries a fixed offset
+set by the two channels, so a test compares readings at two envelope levels, and the
+change of the reading follows the change of output phase (detector tracking row).
+
+A read proceeds as follows:
+
+- Set VENV to the level to be read, with RFIN running.
+- Shift in mode 10 with a settle count. EN, DET_EN and ROUTE are asserted at the
+  eighth bit, and TEST follows the filtered reading from then on.
+- HOLD is asserted after (settle + 1) x 16 SCLK cycles, and the reading is frozen.
+- Read V(TEST) with the tester (load up to 10 Mohm and 20 pF) and convert it to
+  degrees.
+- Shift in mode 00 or 01 to end the read.
+
+The settle time must cover the detector start-up, so settle 0 (320 ns at 50 MHz) is
+enough wherever the start-up row is met. At ss_hot and ss_cold the CI run gave no
+start-up figure, because the reading was still moving at the end of the det_start
+run, and no settle count is shown to be enough there. Once held, the reading moves by
+no more than the hold droop row allows over 1 ms.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Plots
+-----
+
+.. figure:: phase_amplitude.png
+   :width: 100%
+
+   Output phase against its value at 1.8 V, and output amplitude, against envelope at
+   each corner (pa_sweep on the extracted core). Where model_check has run, the
+   model's curve and check points are drawn on the same axes.
+
+.. figure:: efficiency.png
+   :width: 100%
+
+   Drain efficiency against envelope at each corner (pa_sweep on the extracted core).
+
+.. figure:: detector_tracking.png
+   :width: 100%
+
+   Change of the test reading against the change of output phase from 0.5 to 1.8 V,
+   one point for each mismatch sample (det_track on the extracted core). The band is
+   the detector tracking limit.
+
+.. figure:: pa_core_layout.png
+   :width: 100%
+
+   The drawn core (final driver, M1, M2, VG2 bias), 24307 um2, from the GDS that
+   ``make layout`` writes.
+
+Each plot's title names the run that made it, which need not be the run of the
+table. ``make datasheet RUN=... CORE_RUN=... LABEL="..."`` writes every plot and the
+table again from the run folders that it is given.
+
+Open items
+----------
+
+The macro's sign-off ends in SIGNOFF OPEN. What is still open:
+
+- Detector tracking misses its 3 deg at every corner (2.55 to 5.90 deg at tt in the
+  CI run), because the two limiter channels no longer cancel on the high-pass load.
+- At ss_hot and ss_cold the detector start-up gives no figure, and the polar run's
+  phase error at those corners is withheld because its test read fails its check.
+- The real-number model, model_check and its two rows are not built yet.
+- The sequencer's self-checking bench, reset test and stock flow, with their rows,
+  are not built yet, nor is the planted settle-count fault.
+- The planted limiter fault can catch nothing until the start-up row is met at every
+  corner.

@@ -88,6 +88,8 @@ make test       # what CI runs: the co-simulation build, the sequencer's Icarus 
                 # the measurement unit tests, then the sign-off of the drawn core and
                 # of the whole macro
 make crossings  # the corner crossings, outside CI (doc/crossings.rst)
+make datasheet RUN=build/signoff/polar_pa CORE_RUN=build/signoff/pa_core LABEL="CI run of ..."
+                # the datasheet's plots and table from finished sign-off runs, outside CI
 ```
 
 The sign-off is the machine's `signoff` command, a tool the project needs but does not
@@ -99,7 +101,8 @@ release is cut. `.ci/run` prints its own wall time at the end.
 Other tools used as installed on the machine: ngspice 45 with d_cosim and Icarus
 Verilog (the sequencer runs inside the transistor benches), Magic and Netgen (through
 signoff's extraction and LVS), KLayout and its Python module (the layout script and
-DRC), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest.
+DRC), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and matplotlib
+and docutils for the datasheet (not needed in CI).
 
 ## Layout of the repository
 
@@ -108,10 +111,10 @@ DRC), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest.
 | `ip/` | one hand-written SPICE subcircuit per block, and the top `polar_pa` |
 | `rtl/` | the test-mode sequencer |
 | `benches/` | ngspice decks and the post scripts that turn their records into figures |
-| `tests/` | unit tests of the post scripts, and the sequencer's Icarus bench |
+| `tests/` | unit tests of the post scripts and the datasheet scripts, and the sequencer's Icarus bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the klayout.db script that draws the core |
-| `doc/` | design review, design notes, corner crossings and the plots with their scripts |
+| `doc/` | datasheet, design review, design notes, corner crossings and the plots with their scripts |
 
 ## Sequencer commands
 
