@@ -11,7 +11,10 @@ CORE_CONFIG := signoff/pa_core.toml
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
 
-.PHONY: sweep cosim layout test rtl-test unit signoff crossings clean
+MODEL_TABLE_TT := $(BUILD)/signoff/polar_pa.sim.model_check/spec/model_check/tt/model_table.txt
+OFDM_RECORD    := tests/cases/ofdm_record.txt
+
+.PHONY: sweep cosim layout test rtl-test unit signoff crossings model-ofdm clean
 
 # Typical envelope sweep of the whole macro, with its table of figures
 sweep: cosim layout
@@ -53,6 +56,17 @@ signoff: cosim layout
 crossings: cosim layout
 	$(SIGNOFF) run signoff/crossings.toml --only spec -v > $(BUILD)/crossings.log; \
 	status=$$?; cat $(BUILD)/crossings.log; exit $$status
+
+# The model on the OFDM-like record, outside CI. The tt table of an earlier
+# model_check run in build/ is used when there is one.
+model-ofdm: $(MODEL_TABLE_TT) $(OFDM_RECORD)
+	$(PYTHON) model/ofdm_run.py $(MODEL_TABLE_TT) $(OFDM_RECORD) doc/model_ofdm.png doc/model.rst
+
+$(MODEL_TABLE_TT): | $(BUILD)/gds/pa_core.gds
+	$(SIGNOFF) sim $(CONFIG) model_check --corner tt
+
+$(OFDM_RECORD): model/ofdm_record.py
+	$(PYTHON) model/ofdm_record.py $@
 
 $(BUILD):
 	mkdir -p $@

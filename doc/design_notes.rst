@@ -1174,3 +1174,34 @@ near 80 deg, so a correct reading was refused (80.8 deg against 169.4 deg at tt)
 now takes the phase between the XOR inputs from the bench, as det_track and det_start do,
 with the same 20 deg tolerance. At tt on the extracted core the reading is 80.8 deg
 against 80.6 deg, and pm_err_deg is 2.26 deg.
+
+String parameter of the model in Icarus
+---------------------------------------
+
+The first driver of the real-number model passed its own string parameter on to the
+model's ``TABLE``, and Icarus 13 stopped at elaboration with "Unable to bind variable".
+It binds a ``parameter string`` only to a literal, whether the value comes from a
+parameter, a localparam or a defparam. An untyped parameter would bind, but the
+model's interface types it. The driver now takes the table's path as the macro
+``MODEL_TABLE``, set on the iverilog command line.
+
+Planted bias fault against the model
+------------------------------------
+
+The second entry of the M2 bias fault aims at ``model_spread``. On a patched copy
+(``signoff sim ... model_check``, extracted core) the model's spread is 3.21 deg at tt
+and 4.02 deg at ff_cold, against 2.29 and 2.03 deg without the fault, so it stays far
+below 10 deg. The table only carries what the transistors do, and the high-pass load
+holds the phase with M2 near saturation. At ss_hot the 1.8 V dwell lies 3.26 dB below
+the expected output, so model_check writes no table and prints no figure, and the row
+fails there. The 13 dwells of that run span 5.42 deg. We kept the fault as it is and
+did not ease the gate.
+
+Sidelobes of the first OFDM record
+----------------------------------
+
+The first OFDM record left the symbols' edges as they fell, and its own sidelobes read
+-28.9 and -29.8 dBc in the adjacent channels before any model ran (Welch spectrum of the
+ideal record). That would have hidden the PA's regrowth. The record is now band-limited
+to the used subcarriers over its whole length, and the ideal record reads below
+-116 dBc there.

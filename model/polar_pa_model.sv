@@ -5,7 +5,7 @@
 module polar_pa_model #(
     parameter string TABLE         = "model_table.txt",
     parameter real   VDD           = 1.8,
-    parameter real   FILTER_TAU_NS = 25.0,  // Elmore delay of the two RC sections into the hold capacitor
+    parameter real   FILTER_TAU_NS = 20.0,  // test reading decay in det_start, tt, extracted core
     parameter real   STEP_NS       = 1.0
 ) (
     input  real  drive_phase_deg,
