@@ -88,6 +88,7 @@ make test       # what CI runs: the co-simulation build, the sequencer's Icarus 
                 # the measurement unit tests, then the sign-off of the drawn core and
                 # of the whole macro
 make crossings  # the corner crossings, outside CI (doc/crossings.rst)
+make model-ofdm # the real-number model on an OFDM-like record, outside CI (doc/model.rst)
 ```
 
 The sign-off is the machine's `signoff` command, a tool the project needs but does not
@@ -107,6 +108,7 @@ DRC), the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy and pytest.
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, and the top `polar_pa` |
 | `rtl/` | the test-mode sequencer |
+| `model/` | the real-number model, its Icarus driver and the OFDM record scripts |
 | `benches/` | ngspice decks and the post scripts that turn their records into figures |
 | `tests/` | unit tests of the post scripts, and the sequencer's Icarus bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
