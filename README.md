@@ -90,6 +90,7 @@ make test       # what CI runs: the co-simulation build, the sequencer's Icarus 
 make crossings  # the corner crossings, outside CI (doc/crossings.rst)
 make datasheet RUN=build/signoff/polar_pa CORE_RUN=build/signoff/pa_core LABEL="CI run of ..."
                 # the datasheet's plots and table from finished sign-off runs, outside CI
+make model-ofdm # the real-number model on an OFDM-like record, outside CI (doc/model.rst)
 ```
 
 The sign-off is the machine's `signoff` command, a tool the project needs but does not
@@ -110,6 +111,7 @@ and docutils for the datasheet (not needed in CI).
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, and the top `polar_pa` |
 | `rtl/` | the test-mode sequencer |
+| `model/` | the real-number model, its Icarus driver and the OFDM record scripts |
 | `benches/` | ngspice decks and the post scripts that turn their records into figures |
 | `tests/` | unit tests of the post scripts and the datasheet scripts, and the sequencer's Icarus bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
