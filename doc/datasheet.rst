@@ -234,8 +234,9 @@ Plots
    :width: 100%
 
    Output phase against its value at 1.8 V, and output amplitude, against envelope at
-   each corner (pa_sweep on the extracted core). Where model_check has run, the
-   model's curve and check points are drawn on the same axes.
+   each corner. The solid lines are the transistor run of model_check on the extracted
+   core (its eight table rows and five check points, with the detector on), and the
+   dashed lines and crosses are the real-number model read from that table.
 
 .. figure:: efficiency.png
    :width: 100%
@@ -255,9 +256,21 @@ Plots
    The drawn core (final driver, M1, M2, VG2 bias), 24307 um2, from the GDS that
    ``make layout`` writes.
 
-Each plot's title names the run that made it, which need not be the run of the
-table. ``make datasheet RUN=... CORE_RUN=... LABEL="..."`` writes every plot and the
+The table and the first three plots come from the CI run of 2026-12-23 (``.ci/run`` on
+a clean clone, 1644 s on 8 cores), and the layout plot from the GDS that
+``make layout`` writes. ``make datasheet RUN=... CORE_RUN=... LABEL="..."`` writes every plot and the
 table again from the run folders that it is given.
+
+Real-number model
+-----------------
+
+``model/polar_pa_model.sv`` gives the output amplitude and phase against VENV, the
+detector's reading and the TEST pin from a table of the corner, interpolated linearly.
+model_check makes the table from a transistor run of the whole macro at eight envelope
+levels and compares the model with the same run at five other levels, so the model
+rows above hold at each corner on the extracted core. On an OFDM-like record the model
+gives an EVM of 7.33 % with the tt table, nearly all of it from clipping the envelope
+into 0.5 to 1.8 V (Real-number model note).
 
 Open items
 ----------
@@ -268,8 +281,5 @@ The macro's sign-off ends in SIGNOFF OPEN. What is still open:
   CI run), because the two limiter channels no longer cancel on the high-pass load.
 - At ss_hot and ss_cold the detector start-up gives no figure, and the polar run's
   phase error at those corners is withheld because its test read fails its check.
-- The real-number model, model_check and its two rows are not built yet.
-- The sequencer's self-checking bench, reset test and stock flow, with their rows,
-  are not built yet, nor is the planted settle-count fault.
-- The planted limiter fault can catch nothing until the start-up row is met at every
-  corner.
+- The planted limiter fault aimed at the start-up row can catch nothing until that row
+  is met at every corner. The same slip is caught by the stability row.

@@ -3,6 +3,8 @@ import io
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -58,6 +60,27 @@ def sweep_at_corners(run, corners):
     return curves
 
 
+def plot_model_corner(phase_axis, amplitude_axis, model, colour):
+    """One corner of model_check: its transistor run (table rows and check points,
+    detector on) and the model. The model is compared with its own transistor run
+    rather than with pa_sweep, whose detector is off; phases are drawn against the
+    transistors' at the top table row."""
+    table, points, curve = model["table"], model["points"], model["curve"]
+    reference = table["phase_deg"][-1]
+    venv = np.concatenate([table["venv_v"], points["venv_v"]])
+    order = np.argsort(venv)
+    phase = np.concatenate([table["phase_deg"], points["phase_transistor_deg"]])[order]
+    amplitude = np.concatenate([table["amplitude_v"], points["amplitude_transistor_v"]])[order]
+    phase_axis.plot(venv[order], phase - reference, color=colour, marker=".")
+    amplitude_axis.plot(venv[order], amplitude, color=colour, marker=".")
+    phase_axis.plot(curve["venv_v"], curve["phase_deg"] - reference, color=colour, linestyle="--")
+    amplitude_axis.plot(curve["venv_v"], curve["amplitude_v"], color=colour, linestyle="--")
+    phase_axis.plot(points["venv_v"], points["phase_model_deg"] - reference,
+                    color=colour, linestyle="none", marker="x")
+    amplitude_axis.plot(points["venv_v"], points["amplitude_model_v"],
+                        color=colour, linestyle="none", marker="x")
+
+
 def plot_phase_amplitude(run, corners, label, path):
     curves = sweep_at_corners(run, corners)
     colours = corner_colours(corners)
@@ -72,35 +95,30 @@ def plot_phase_amplitude(run, corners, label, path):
     figure, (phase_axis, amplitude_axis) = plt.subplots(1, 2, figsize=SIZE_IN)
     for corner, curve in curves.items():
         colour = colours[corner]
+        if corner in models:
+            plot_model_corner(phase_axis, amplitude_axis, models[corner], colour)
+            continue
         if not curve["phase"]:
             note(f"pa_sweep printed no phase at any level at {corner}")
             continue
 
-        # The corners' phases lie up to 120 deg apart, so every phase at a corner,
-        # the model's too, is drawn against the transistors' at the top level.
+        # The corners' phases lie up to 120 deg apart, so every phase at a corner
+        # is drawn against the transistors' at the top level.
         top = max(curve["phase"])
         if top != REFERENCE_LEVEL:
             note(f"pa_sweep printed no phase at {REFERENCE_LEVEL:g} V at {corner},"
                  f" so its phases are drawn against the one at {top:g} V")
         reference = curve["phase"][top]
         levels, phases = sorted_curve(curve["phase"])
-        phase_axis.plot(levels, [phase - reference for phase in phases], color=colour, marker=".")
-        amplitude_axis.plot(*sorted_curve(curve["amplitude"]), color=colour, marker=".")
-        if corner in models:
-            model = models[corner]
-            phase_axis.plot(model["curve"]["venv_v"], model["curve"]["phase_deg"] - reference,
-                            color=colour, linestyle="--")
-            amplitude_axis.plot(model["curve"]["venv_v"], model["curve"]["amplitude_v"],
-                                color=colour, linestyle="--")
-            phase_axis.plot(model["points"]["venv_v"],
-                            model["points"]["phase_model_deg"] - reference,
-                            color=colour, linestyle="none", marker="x")
-            amplitude_axis.plot(model["points"]["venv_v"], model["points"]["amplitude_model_v"],
-                                color=colour, linestyle="none", marker="x")
+        phase_axis.plot(levels, [phase - reference for phase in phases], color=colour,
+                        marker=".", linestyle=":")
+        amplitude_axis.plot(*sorted_curve(curve["amplitude"]), color=colour, marker=".",
+                            linestyle=":")
 
     handles = [Line2D([], [], color=colours[corner], marker=".", label=corner) for corner in curves]
-    handles.append(Line2D([], [], color="black", marker=".", label="transistors (pa_sweep)"))
     if models:
+        handles.append(Line2D([], [], color="black", marker=".",
+                              label="transistors, model_check (detector on)"))
         handles.append(Line2D([], [], color="black", linestyle="--", label="model"))
         handles.append(Line2D([], [], color="black", linestyle="none", marker="x",
                               label="model at check points"))
@@ -108,6 +126,9 @@ def plot_phase_amplitude(run, corners, label, path):
             f"transistors, model at {', '.join(models)}"
     else:
         held = "transistors only, no model_check files"
+    if len(models) < len(curves):
+        handles.append(Line2D([], [], color="black", marker=".", linestyle=":",
+                              label="transistors, pa_sweep (detector off)"))
 
     phase_axis.set(xlabel="envelope (V)",
                    ylabel=f"output phase against transistors at {REFERENCE_LEVEL:g} V (deg)")

@@ -164,6 +164,7 @@ def sweep_curves(figures):
 # MODEL AGAINST TRANSISTORS
 
 MODEL_FILES = {
+    "table": ("model_table.txt", ["venv_v", "amplitude_v", "phase_deg", "reading_deg"]),
     "curve": ("model_curve.txt", ["venv_v", "amplitude_v", "phase_deg", "reading_deg"]),
     "points": ("model_points.txt", ["venv_v", "amplitude_transistor_v", "phase_transistor_deg",
                                     "amplitude_model_v", "phase_model_deg"]),

@@ -64,6 +64,8 @@ def test_model_known_rows():
     assert model["points"]["venv_v"][1] == pytest.approx(0.85)
     assert model["points"]["phase_model_deg"][1] == pytest.approx(-19.475)
     assert model["points"]["phase_transistor_deg"][1] == pytest.approx(-19.675)
+    assert list(model["table"]["venv_v"]) == pytest.approx([0.5, 0.9, 1.3, 1.8])
+    assert model["table"]["phase_deg"][-1] == pytest.approx(-16.05)
 
 
 def test_model_absent_is_none():

@@ -27,14 +27,18 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone (wall time
-1347 s on 8 cores), over the corners tt, ss_hot, ss_cold and ff_cold. The core
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of the
+merged model and sequencer work (wall time 1644 s on 8 cores), over the corners tt,
+ss_hot, ss_cold and ff_cold. The core
 (final driver, M1, M2, VG2 bias) is drawn and extracted (capacitance only), and every
 bench of the macro simulates that extracted core with the other blocks from their
-schematics ("extracted core" below). No figure comes from the model. The drawn core's
+schematics ("extracted core" below). The model rows compare the real-number model
+with a transistor run on the extracted core, and the sequencer rows come from Icarus
+and the stock OpenROAD flow. The drawn core's
 own sign-off (`signoff run signoff/pa_core.toml`) ends in SIGNOFF PASS: DRC with KLayout
 and Magic, LVS, extraction, core_de_1v8 at every corner and its planted strap fault. The
 macro's sign-off ends in SIGNOFF OPEN, with every miss listed in `signoff/pending`.
+The datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
@@ -55,8 +59,20 @@ macro's sign-off ends in SIGNOFF OPEN, with every miss listed in `signoff/pendin
 | Held reading droop over 1 ms (our row) | <= 0.3 deg | 0.0099 deg (ss_hot) | schematic (detector blocks) | met |
 | Envelope step settling (stretch) | <= 20 ns | 1.64 ns (tt) | extracted core | met |
 | Conventional cascode spread (recorded) | none | 3.85 deg at tt, 2.36 at ss_cold; no value at ss_hot and ff_cold | extracted core | recorded |
+| Model against transistors, phase | <= 2 deg | 0.171 deg (ff_cold) | model against the extracted core | met |
+| Model against transistors, amplitude | <= 0.5 dB | 0.042 dB (ss_cold) | model against the extracted core | met |
+| Phase spread that the model gives (our row) | <= 10 deg | 3.78 deg (ss_hot) | model against the extracted core | met |
+| Sequencer bench around the model, failures | 0 | 0 (2829 frames) | sequencer RTL in Icarus | met |
+| Sequencer reset test, unknown outputs | 0 | 0 | sequencer RTL in Icarus | met |
+| Sequencer routing violations | 0 | 0 | stock OpenROAD flow, sky130hd | met |
+| Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 6.45 ns | stock OpenROAD flow, sky130hd | met |
+| Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.102 ns | stock OpenROAD flow, sky130hd | met |
 
-The rows of the model and of the sequencer's own benches and flow are not built yet.
+The four planted slips are caught by the sign-off: the M1 source strap (LVS of the core), the M2 bias tap
+(phase spread, and the model's spread through a second entry), the limiter's feedback
+resistor (detector stability) and the settle count (sequencer bench). The limiter
+fault's entry aimed at the start-up row stays open, because that row already fails at
+ss_hot and ss_cold.
 
 The load is a high-pass match (4.1 nH feed as its shunt arm, a 2.72 pF coupling MIM
 stack, series traps at 2f0 and 3f0), retuned so that the drain stays capacitive at every
