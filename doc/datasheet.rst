@@ -222,6 +222,11 @@ start-up figure, because the reading was still moving at the end of the det_star
 run, and no settle count is shown to be enough there. Once held, the reading moves by
 no more than the hold droop row allows over 1 ms.
 
+With the detector on, the output phase lies 1.2 to 1.5 deg lower than with it off,
+at every corner and almost equally at every envelope (model_check against pa_sweep in
+the CI run of 2026-12-23, extracted core), so a test read sees the phase that the
+macro has in transmit mode, shifted by that offset.
+
 Electrical characteristics
 --------------------------
 

@@ -1205,3 +1205,15 @@ The first OFDM record left the symbols' edges as they fell, and its own sidelobe
 ideal record). That would have hidden the PA's regrowth. The record is now band-limited
 to the used subcarriers over its whole length, and the ideal record reads below
 -116 dBc there.
+
+Model plot against the wrong transistor run
+-------------------------------------------
+
+The first datasheet plot drew the model's curves against pa_sweep's phase at 1.8 V,
+and the model then sat 1.3 to 1.5 deg below the transistors at every level. pa_sweep
+runs with the detector off, while model_check, whose run the table comes from, holds
+DET_EN high, and in the CI run of 2026-12-23 the output phase at 1.8 V lies 1.49 (tt),
+1.38 (ss_hot), 1.18 (ss_cold) and 1.34 deg (ff_cold) lower with the detector on. The
+shape against envelope is almost the same. The plot now compares the model with its own
+transistor run (the table rows and the check points), and the datasheet names the
+offset.
