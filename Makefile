@@ -10,6 +10,7 @@ CORE_CONFIG := signoff/pa_core.toml
 
 RTL_SOURCES := rtl/pa_test_seq.sv
 RTL_BENCH   := tests/rtl/pa_test_seq_tb.sv
+RTL_HEADERS := tests/rtl/seq_serial.svh
 
 MODEL_TABLE_TT := $(BUILD)/signoff/polar_pa.sim.model_check/spec/model_check/tt/model_table.txt
 OFDM_RECORD    := tests/cases/ofdm_record.txt
@@ -33,8 +34,8 @@ test: cosim rtl-test unit signoff
 $(BUILD)/pa_test_seq.vvp: $(RTL_SOURCES) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s pa_test_seq -o $@ $(RTL_SOURCES)
 
-$(BUILD)/pa_test_seq_tb.vvp: $(RTL_SOURCES) $(RTL_BENCH) | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s pa_test_seq_tb -o $@ $(RTL_SOURCES) $(RTL_BENCH)
+$(BUILD)/pa_test_seq_tb.vvp: $(RTL_SOURCES) $(RTL_BENCH) $(RTL_HEADERS) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -I tests/rtl -s pa_test_seq_tb -o $@ $(RTL_SOURCES) $(RTL_BENCH)
 
 # The bench always exits 0, so the verdict is read from its failures line.
 rtl-test: $(BUILD)/pa_test_seq_tb.vvp

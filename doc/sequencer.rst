@@ -94,7 +94,9 @@ We check the sequencer in three command benches of ``signoff/polar_pa.toml``, ea
 with ``no_corners`` and a row at tt. The two Icarus benches are compiled in their
 run folder from ``rtl/pa_test_seq.sv`` by ``benches/seq_sim.sh``, so a planted fault
 is what runs. The directed bench ``tests/rtl/pa_test_seq_tb.sv`` (``make
-rtl-test``) stays as it was.
+rtl-test``) stays as it was. The directed bench and both sign-off benches take the
+sequencer instance and the frame tasks from ``tests/rtl/seq_serial.svh``, so each
+of them is compiled with ``-I tests/rtl``.
 
 **seq_bench** (``tests/rtl/pa_test_seq_model_tb.sv``) runs the RTL around the
 real-number model ``polar_pa_model``, with SCLK at 50 MHz. A reference model of the

@@ -26,16 +26,7 @@ module pa_test_seq_model_tb;
     int failures   = 0;
     int held_reads = 0;
 
-    pa_test_seq dut (
-        .SCLK  (SCLK),
-        .SDI   (SDI),
-        .CSB   (CSB),
-        .RST_N (RST_N),
-        .pa_en (pa_en),
-        .det_en(det_en),
-        .hold  (hold),
-        .route (route)
-    );
+    `include "seq_serial.svh"
 
     // Icarus does not pass a string parameter on to an instance, so the
     // table path is a literal.
@@ -174,7 +165,10 @@ module pa_test_seq_model_tb;
         return low_ns + pick(0, int'((high_ns - low_ns) * 10.0)) / 10.0;
     endfunction
 
-    // Each bit is set just after a falling edge and taken on the next rising edge.
+    // The random frames keep their own tasks rather than shift_bits and
+    // send_command. send_bits counts frames and returns at the falling edge of
+    // the last bit, so a glitch or reset can land before that bit is taken, and
+    // close_frame leaves SDI at the drawn idle level.
     task automatic send_bits(input logic [15:0] bits, input int count);
         for (int i = count - 1; i >= 0; i--) begin
             @(negedge SCLK);

@@ -13,16 +13,7 @@ module pa_test_seq_tb;
     int failures   = 0;
     bit reset_seen = 1'b0;
 
-    pa_test_seq dut (
-        .SCLK  (SCLK),
-        .SDI   (SDI),
-        .CSB   (CSB),
-        .RST_N (RST_N),
-        .pa_en (pa_en),
-        .det_en(det_en),
-        .hold  (hold),
-        .route (route)
-    );
+    `include "seq_serial.svh"
 
     always #(HALF_PERIOD) SCLK = ~SCLK;
 
@@ -48,35 +39,12 @@ module pa_test_seq_tb;
         end
     endtask
 
-    // Drive nbits of data MSB first, changing SDI on falling edges. Returns
-    // just after the rising edge of the last bit, with CSB still low.
-    task automatic shift_bits(input logic [15:0] data, input int nbits);
-        for (int i = nbits - 1; i >= 0; i--) begin
-            @(negedge SCLK);
-            CSB = 1'b0;
-            SDI = data[i];
-            @(posedge SCLK);
-        end
-        #1;
-    endtask
-
-    task automatic end_frame;
-        @(negedge SCLK);
-        CSB = 1'b1;
-        SDI = 1'b0;
-    endtask
-
-    task automatic send_command(input logic [7:0] command);
-        shift_bits({8'h00, command}, 8);
-        end_frame();
-    endtask
-
     // Checks hold on every edge after the command edge: low for the first
     // (settle + 1) * 16 - 1 edges, high from the (settle + 1) * 16th on.
     task automatic check_settle(input logic [5:0] settle);
         int edges = (settle + 1) * 16;
         shift_bits({8'h00, 2'b10, settle}, 8);
-        expect_outputs($sformatf("read settle %0d start", settle), 4'b1110);
+        #1 expect_outputs($sformatf("read settle %0d start", settle), 4'b1110);
         end_frame();
         for (int edge_index = 1; edge_index <= edges + 4; edge_index++) begin
             @(posedge SCLK);
@@ -135,7 +103,7 @@ module pa_test_seq_tb;
         // long frame acts on its first eight bits
         send_command(8'b00_000000);
         shift_bits(16'b10_000000_01, 10);
-        expect_outputs("long frame bits 9 and 10", 4'b1110);
+        #1 expect_outputs("long frame bits 9 and 10", 4'b1110);
         end_frame();
         repeat (15) @(posedge SCLK);
         #1 expect_outputs("long frame settle", 4'b1111);
@@ -152,9 +120,9 @@ module pa_test_seq_tb;
         // reset inside a frame restarts the bit count
         send_command(8'b01_000000);
         shift_bits(16'b1010, 4);
-        pulse_reset();
+        #1 pulse_reset();
         shift_bits(16'b10_000000, 8);
-        expect_outputs("frame after reset", 4'b1110);
+        #1 expect_outputs("frame after reset", 4'b1110);
         end_frame();
 
         // reset inside a settle count
