@@ -145,32 +145,12 @@ def run_model(table, venvs, folder, phases=None):
         if done.returncode != 0 or re.search(r"FATAL|error", output, re.I):
             raise MeasurementError(f"{command[0]} failed: {' '.join(output.split())[:300]}")
 
-    rows = read_model_results(results)
+    rows = rfmeas.read_rows(results, 4)
     if len(rows) != len(venvs):
         raise MeasurementError(f"{results}: {len(rows)} rows for {len(venvs)} points")
     if np.any(np.abs(rows[:, 0] - np.asarray(venvs)) > 1e-6):
         raise MeasurementError(f"{results}: venv column does not follow the points")
     return rows
-
-
-def read_model_results(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != 4 or not np.all(np.isfinite(values)):
-            raise MeasurementError(f"{path} line {number}: garbled model row {line!r}")
-        rows.append(values)
-    return np.array(rows).reshape(-1, 4)
 
 
 # COMPARISON

@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -82,6 +83,28 @@ def read_wrdata(path, names, min_rows=2, scale="time"):
             f" (previous {time[index - 1]:.7e})")
 
     return {name: table[:, column] for column, name in enumerate(header)}
+
+
+def read_rows(path, count):
+    """Rows of exactly count finite numbers, skipping blank and '#' lines, as an
+    array of shape (rows, count)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != count or not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path} line {number}: expected {count} numbers,"
+                                   f" found {line.strip()!r}")
+        rows.append(values)
+    return np.array(rows, dtype=float).reshape(-1, count)
 
 
 def _is_number(text):

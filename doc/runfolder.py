@@ -174,33 +174,19 @@ MODEL_FILES = {
 def read_columns(path, names):
     """Rows of numbers after '#' comment lines, venv rising, as {name: array}."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise RunError(f"cannot read {path}: {error.strerror}") from None
-    rows = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            row = []
-        if len(row) != len(names) or not all(map(math.isfinite, row)):
-            raise RunError(f"{path} line {number}: expected {len(names)} numbers"
-                           f" ({' '.join(names)})")
-        rows.append(row)
-    if len(rows) < 2:
-        raise RunError(f"{path}: {len(rows)} rows, at least 2 needed")
-    table = np.array(rows)
+        table = rfmeas.read_rows(path, len(names))
+    except rfmeas.MeasurementError as error:
+        raise RunError(f"{error} ({' '.join(names)})") from None
+    if len(table) < 2:
+        raise RunError(f"{path}: {len(table)} rows, at least 2 needed")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise RunError(f"{path}: {names[0]} does not rise from row to row")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
 def read_model(folder):
-    """The model's curve and check points at one corner, or None when model_check
-    wrote neither there. One file without the other is an error."""
+    """The model's table, curve and check points at one corner, or None when
+    model_check wrote none of them there. A partial set is an error."""
     paths = {key: Path(folder) / file_name for key, (file_name, _) in MODEL_FILES.items()}
     present = [key for key, path in paths.items() if path.is_file()]
     if not present:

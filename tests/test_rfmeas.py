@@ -203,3 +203,28 @@ def test_figure_line():
     assert rfmeas.figure_line("phase_0v5_deg", -0.0) == "phase_0v5_deg = 0"
     with pytest.raises(MeasurementError):
         rfmeas.figure_line("de_1v8_pct", float("nan"))
+
+
+# PLAIN NUMBER ROWS
+
+def test_read_rows_known(tmp_path):
+    path = tmp_path / "rows.txt"
+    path.write_text("# venv_v amplitude_v\n\n0.5 0.33\n  1.8 1.18\n")
+    rows = rfmeas.read_rows(path, 2)
+    assert rows.shape == (2, 2)
+    assert rows[1, 0] == pytest.approx(1.8)
+    assert rows[0, 1] == pytest.approx(0.33)
+
+
+@pytest.mark.parametrize("text", ["0.5 0.33\n0.6\n", "0.5 0.33\n0.6 x\n", "0.5 0.33\n0.6 nan\n",
+                                  "0.5 0.33\n0.6 0.4 0.1\n"])
+def test_read_rows_garbled(tmp_path, text):
+    path = tmp_path / "rows.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match="line 2: expected 2 numbers"):
+        rfmeas.read_rows(path, 2)
+
+
+def test_read_rows_missing(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        rfmeas.read_rows(tmp_path / "absent.txt", 2)
