@@ -1,23 +1,17 @@
-import re
 import sys
 from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+import matplotlib.pyplot as plt  # noqa: E402
+
+from runfolder import read_figures, sweep_curves  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-FIGURE = re.compile(r"^(phase|pout)_(\d)v(\d)_(deg|dbm) = (\S+)$")
 
 
 def read_curves(log):
-    curves = {"phase": {}, "pout": {}}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line)
-        if match:
-            kind, whole, tenth, _, value = match.groups()
-            curves[kind][int(whole) + int(tenth) / 10] = float(value)
-    return curves
+    return sweep_curves(read_figures(log))
 
 
 def main(run_folder, output):

@@ -144,8 +144,9 @@ def amplitude_v(pout_dbm):
 
 
 def sweep_curves(figures):
-    """{"phase", "amplitude", "efficiency"}: {envelope: value} from pa_sweep's figures."""
-    curves = {"phase": {}, "amplitude": {}, "efficiency": {}}
+    """{"phase", "pout", "amplitude", "efficiency"}: {envelope: value} from pa_sweep's
+    figures."""
+    curves = {"phase": {}, "pout": {}, "amplitude": {}, "efficiency": {}}
     for name, value in figures.items():
         match = LEVEL_FIGURE.fullmatch(name)
         if not match:
@@ -155,6 +156,7 @@ def sweep_curves(figures):
         if kind == "phase":
             curves["phase"][level] = value
         elif kind == "pout":
+            curves["pout"][level] = value
             curves["amplitude"][level] = amplitude_v(value)
         else:
             curves["efficiency"][level] = value

@@ -53,6 +53,7 @@ def test_sweep_curves_known_answer():
     assert curves["amplitude"][1.8] == pytest.approx(math.sqrt(0.1 * 10 ** 1.14), rel=1e-9)
     assert curves["phase"] == {0.5: -20.0, 1.0: -20.5, 1.8: -18.0}
     assert curves["efficiency"] == {0.5: 23.6, 1.0: 27.2, 1.8: 37.6}
+    assert curves["pout"] == {0.5: 0.0, 1.0: 5.9, 1.8: 11.4}
 
 
 # MODEL FILES
