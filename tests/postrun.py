@@ -15,10 +15,10 @@ def write_record(path, time, columns):
     return path
 
 
-def run_post(script, path):
+def run_post(script, path, *options):
     """Run a post script on a record; returns the process and its figures."""
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), "--data", str(path)],
-                            capture_output=True, text=True, cwd=ROOT)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), "--data", str(path),
+                             *options], capture_output=True, text=True, cwd=ROOT)
     figures = {}
     for line in result.stdout.splitlines():
         if " = " in line:

@@ -1,14 +1,12 @@
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from postrun import write_record
+from postrun import run_post, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "model_check_post.py"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_check_post  # noqa: E402
@@ -81,15 +79,7 @@ def record(path, levels, seed=3):
 
 
 def run(tmp_path, data):
-    result = subprocess.run([sys.executable, str(SCRIPT), "--data", str(data), "--folder",
-                             str(tmp_path), "--corner", "test"],
-                            capture_output=True, text=True, cwd=ROOT)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return run_post("model_check_post.py", data, "--folder", str(tmp_path), "--corner", "test")
 
 
 def read_table(path):
