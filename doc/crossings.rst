@@ -241,6 +241,9 @@ Whole run of the crossings
 ``make crossings`` was run once on 2026-12-23 on the final design (extracted core, the
 detector with the limiter's input stage on its own header). It took 131 s on 8 cores
 and ended in SIGNOFF FAIL, because detector start-up fails at two crossings.
+That run used ngspice's Sparse 1.3 solver. signoff/crossings.toml has since asked for
+KLU, like the sign-off configurations (see the design notes, "CI past 30 minutes on a
+slower machine"), and ``make crossings`` was not run again after that change.
 
 .. list-table::
    :header-rows: 1

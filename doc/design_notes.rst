@@ -1217,3 +1217,54 @@ DET_EN high, and in the CI run of 2026-12-23 the output phase at 1.8 V lies 1.49
 shape against envelope is almost the same. The plot now compares the model with its own
 transistor run (the table rows and the check points), and the datasheet names the
 offset.
+
+CI past 30 minutes on a slower machine
+--------------------------------------
+
+The same commit that ran ``.ci/run`` in 1644 s on 2026-12-23 took 2433 s on the next
+session's machine (8 cores, a clean clone, an empty HOME): spec 1749 s and faults 549 s
+of polar_pa's sign-off. Single runs were slower by about the same factor, for example
+model_check at tt in 66 s alone, against 48 s the day before. Two things set the length:
+
+- det_track's 40 samples take the first 1033 s.
+- The four polar_run runs only start after them, and take 490 to 670 s. The sign-off
+  orders its runs by the locked rows, so the project cannot reorder them.
+
+The faults phase ends with fault_limiter_feedback. Its det_start runs take 250 to 300 s
+on the patched copy, against 175 s without the fault.
+
+Fix: every configuration now asks ngspice for KLU in place of Sparse 1.3 (``[spice]
+options = "klu"``). It solves the same matrix. Each bench below was run once, alone, at
+tt, with each solver:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sparse 1.3 (s)
+     - KLU (s)
+     - Figures
+   * - polar_run
+     - 429
+     - 349
+     - the same, but test_hold_drift_deg 0.00049 against 0.00062
+   * - det_track, no mismatch
+     - 164
+     - 128
+     - the same
+   * - det_start
+     - 137
+     - 109
+     - the same
+   * - model_check
+     - 66
+     - 49
+     - the same
+   * - core_sweep (pa_core)
+     - 65
+     - 52
+     - the same
+
+These runs were made with ``signoff sim ... --corner tt`` in scratch clones. The whole CI
+run after the change is recorded in the README. No deck, step or sample count was
+changed.
