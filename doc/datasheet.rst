@@ -224,7 +224,7 @@ no more than the hold droop row allows over 1 ms.
 
 With the detector on, the output phase lies 1.2 to 1.5 deg lower than with it off,
 at every corner and almost equally at every envelope (model_check against pa_sweep in
-the CI run of 2026-12-23, extracted core), so a test read sees the phase that the
+the CI runs of 2026-12-23, extracted core), so a test read sees the phase that the
 macro has in transmit mode, shifted by that offset.
 
 Electrical characteristics
@@ -261,8 +261,8 @@ Plots
    The drawn core (final driver, M1, M2, VG2 bias), 24307 um2, from the GDS that
    ``make layout`` writes.
 
-The table and the first three plots come from the CI run of 2026-12-23 (``.ci/run`` on
-a clean clone, 1644 s on 8 cores), and the layout plot from the GDS that
+The table and the first three plots come from the CI run of 836649d on 2026-12-23
+(``.ci/run`` on a clean clone, 1527 s on 8 cores), and the layout plot from the GDS that
 ``make layout`` writes. ``make datasheet RUN=... CORE_RUN=... LABEL="..."`` writes every plot and the
 table again from the run folders that it is given.
 

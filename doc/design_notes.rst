@@ -1265,6 +1265,14 @@ tt, with each solver:
      - 52
      - the same
 
-These runs were made with ``signoff sim ... --corner tt`` in scratch clones. The whole CI
-run after the change is recorded in the README. No deck, step or sample count was
-changed.
+These runs were made with ``signoff sim ... --corner tt`` in scratch clones. No deck,
+step or sample count was changed.
+
+The whole ``.ci/run`` of 836649d on a clean clone then took 1527 s on the same machine:
+spec 1077 s and faults 357 s of polar_pa, and 53 s for pa_core's spec. The gain under
+the full load of 8 runs is larger than for single runs. Against the Sparse 1.3 run,
+every post script printed the same figures to four digits or more but one. Sample 9 of
+det_track at ss_hot now prints a tracking figure, 8.22 deg: its reading at 0.5 V moved
+from 113.5 to 100.5 deg, back within 20 deg of the XOR-input phase. That detector is
+marginal at ss_hot, as the open tracking row says. det_stability's hold_loop_peak_db at
+ss_cold, far below 0 dB with either solver, moved from -90 to -153 dB.

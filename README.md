@@ -27,9 +27,11 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of the
-merged model and sequencer work (wall time 1644 s on 8 cores), over the corners tt,
-ss_hot, ss_cold and ff_cold. The core
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of 836649d,
+the first commit that asks ngspice for its KLU solver (wall time 1527 s on 8 cores),
+over the corners tt, ss_hot, ss_cold and ff_cold. The same CI run with Sparse 1.3 (60cb46f,
+2433 s on the same machine) gave the same figures to the digits quoted here, but for
+one more ss_hot tracking sample (see the design notes, "CI past 30 minutes on a slower machine"). The core
 (final driver, M1, M2, VG2 bias) is drawn and extracted (capacitance only), and every
 bench of the macro simulates that extracted core with the other blocks from their
 schematics ("extracted core" below). The model rows compare the real-number model
