@@ -32,16 +32,6 @@ module model_driver;
         .test_hiz       (test_hiz)
     );
 
-    function automatic bit is_comment_or_blank(input string line);
-        for (int i = 0; i < line.len(); i++) begin
-            if (line[i] == "#")
-                return 1'b1;
-            if (line[i] != " " && line[i] != "\t" && line[i] != "\n" && line[i] != "\r")
-                return 1'b0;
-        end
-        return 1'b1;
-    endfunction
-
     initial begin : run
         string points_path;
         string results_path;
@@ -70,7 +60,8 @@ module model_driver;
             if ($fgets(line, points) == 0)
                 break;
             line_number++;
-            if (is_comment_or_blank(line))
+            // the model's own test of its table lines, so both files read alike
+            if (model.is_comment_or_blank(line))
                 continue;
             if ($sscanf(line, "%f %f %s", point_venv, point_phase, extra) != 2)
                 $fatal(1, "%s:%0d: expected venv_v drive_phase_deg", points_path, line_number);
