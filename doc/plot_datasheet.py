@@ -81,8 +81,7 @@ def plot_model_corner(phase_axis, amplitude_axis, model, colour):
                         color=colour, linestyle="none", marker="x")
 
 
-def plot_phase_amplitude(run, corners, label, path):
-    curves = sweep_at_corners(run, corners)
+def plot_phase_amplitude(run, curves, corners, label, path):
     colours = corner_colours(corners)
     models = {}
     for corner in curves:
@@ -140,8 +139,7 @@ def plot_phase_amplitude(run, corners, label, path):
     save(figure, path)
 
 
-def plot_efficiency(run, corners, label, path):
-    curves = sweep_at_corners(run, corners)
+def plot_efficiency(curves, corners, label, path):
     colours = corner_colours(corners)
     figure, axis = plt.subplots(figsize=SIZE_IN)
     for corner, curve in curves.items():
@@ -230,8 +228,10 @@ def main(argv=None):
         corners = [corner["name"] for corner in config["corners"]]
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
-        plot_phase_amplitude(arguments.run, corners, arguments.label, out / "phase_amplitude.png")
-        plot_efficiency(arguments.run, corners, arguments.label, out / "efficiency.png")
+        curves = sweep_at_corners(arguments.run, corners)
+        plot_phase_amplitude(arguments.run, curves, corners, arguments.label,
+                             out / "phase_amplitude.png")
+        plot_efficiency(curves, corners, arguments.label, out / "efficiency.png")
         plot_tracking(arguments.run, corners, tracking_limit(config["rows"]), arguments.label,
                       out / "detector_tracking.png")
     except RunError as error:
