@@ -21,9 +21,9 @@ VENV_HIGH = 1.8
 QAM_LEVELS = np.array([-3.0, -1.0, 1.0, 3.0])
 
 
-def used_bins(size):
+def used_bins(size, used=USED):
     """FFT bins of the used subcarriers, lower side first, in a transform of size."""
-    return np.r_[size - USED:size, 1:USED + 1]
+    return np.r_[size - used:size, 1:used + 1]
 
 
 def baseband(rng):

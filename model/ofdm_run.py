@@ -4,15 +4,14 @@ import sys
 import textwrap
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_check_post  # noqa: E402
+import rfmeas  # noqa: E402
+from ofdm_record import used_bins  # noqa: E402
 from rfmeas import MeasurementError  # noqa: E402
 
 SEGMENT = 1024              # Welch segment, samples
@@ -23,28 +22,37 @@ SECTION_TITLE = "OFDM record"
 # RECORD
 
 def read_record(path):
-    settings, rows = {}, []
+    """Settings, ideal baseband, envelope and drive phase of an ofdm_record.py record."""
+    table = rfmeas.read_rows(path, 4)
+    settings = {}
     for line in Path(path).read_text().splitlines():
-        if line.startswith("#"):
-            match = re.fullmatch(r"#\s*(\w+) = (\S+)", line)
-            if match:
-                settings[match[1]] = float(match[2])
+        match = re.fullmatch(r"#\s*(\w+) = (\S+)", line)
+        if not match:
             continue
-        rows.append([float(field) for field in line.split()])
-    table = np.array(rows)
+        try:
+            settings[match[1]] = float(match[2])
+        except ValueError:
+            raise MeasurementError(f"{path}: {match[1]} = {match[2]!r} is not a number") from None
     needed = ["seed", "subcarriers", "used", "oversampling", "cyclic_prefix", "symbols",
               "sample_rate_hz", "rms_v"]
     missing = [name for name in needed if name not in settings]
-    if missing or table.ndim != 2 or table.shape[1] != 4:
+    if missing:
         raise MeasurementError(f"{path}: not an OFDM record (missing {', '.join(missing)})")
     settings = {name: (int(value) if name != "rms_v" and name != "sample_rate_hz" else value)
                 for name, value in settings.items()}
+    length = settings["symbols"] * (settings["subcarriers"] + settings["cyclic_prefix"]) \
+        * settings["oversampling"]
+    if len(table) != length:
+        raise MeasurementError(f"{path}: {len(table)} samples, the settings give {length}")
     return settings, table[:, 0] + 1j * table[:, 1], table[:, 2], table[:, 3]
 
 
 def table_corner(path):
-    first = Path(path).read_text().splitlines()[0]
-    match = re.search(r"corner (\S+?),", first)
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    match = re.search(r"corner (\S+?),", lines[0]) if lines else None
     if not match:
         raise MeasurementError(f"{path}: first line names no corner")
     return match[1]
@@ -52,7 +60,7 @@ def table_corner(path):
 
 def proportion_db(path):
     """Amplitude at 0.5 V against the 1.8 V row scaled in proportion to VENV, in dB."""
-    table = np.loadtxt(path, comments="#")
+    table = rfmeas.read_rows(path, 4)
     low = np.interp(0.5, table[:, 0], table[:, 1])
     high = np.interp(1.8, table[:, 0], table[:, 1])
     return 20.0 * np.log10(low / (high * 0.5 / 1.8))
@@ -64,7 +72,7 @@ def demodulate(samples, settings):
     size = settings["subcarriers"] * settings["oversampling"]
     prefix = settings["cyclic_prefix"] * settings["oversampling"]
     length = size + prefix
-    bins = np.r_[size - settings["used"]:size, 1:settings["used"] + 1]
+    bins = used_bins(size, settings["used"])
     symbols = [np.fft.fft(samples[start + prefix:start + length])[bins]
                for start in range(0, settings["symbols"] * length, length)]
     return np.concatenate(symbols)
@@ -108,6 +116,11 @@ def adjacent_levels_db(frequency, power, settings):
 # REPORT
 
 def plot(path, curves, settings):
+    # Only the plot needs matplotlib; the measurements and their tests do not.
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
     figure, axis = plt.subplots(figsize=(7, 3.6))
     for label, (frequency, power) in curves.items():
         reference = np.max(power)
@@ -192,6 +205,7 @@ def main(argv=None):
         arguments.work.mkdir(parents=True, exist_ok=True)
         model = model_check_post.run_model(arguments.table, venv, arguments.work,
                                            phases=drive_phase)
+        low_db = proportion_db(arguments.table)
     except MeasurementError as error:
         print(f"ofdm_run: error: {error}", file=sys.stderr)
         return 1
@@ -211,7 +225,7 @@ def main(argv=None):
 
     plot(arguments.plot, curves, settings)
     write_section(arguments.document, section(
-        results, settings, venv, proportion_db(arguments.table), arguments.table.resolve().relative_to(ROOT)
+        results, settings, venv, low_db, arguments.table.resolve().relative_to(ROOT)
         if arguments.table.resolve().is_relative_to(ROOT) else arguments.table,
         arguments.record, corner))
     return 0
