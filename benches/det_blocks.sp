@@ -1,75 +1,112 @@
-* det_blocks: replica duty cycle, limiter delay against amplitude, XOR slope
-.include $ROOT/ip/det_replica.spice
+* det_blocks: the detector's channels in the macro, comparator slope and edge pairing
+.include $ROOT/ip/polar_pa.spice
+.include $ROOT/ip/det_ladder.spice
 .include $ROOT/ip/det_limiter.spice
 .include $ROOT/ip/det_xor.spice
+.include $ROOT/ip/det_filter.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param f0=2.44e9
 
 * SUPPLIES
 vvss vss 0 0
-vvdd vdd 0 {vdd}
-ven en 0 {vdd}
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.1
+vvddh vddh_src 0 {vddh}
+rvddh vddh_src vddh 10
 
-* REPLICA AT THREE ENVELOPES, EACH INTO A LIMITER
-* The clock has the edges of the predriver output (about 80 ps).
-bck ck0 0 v={vdd}/2*(1+tanh(4.8*sin(2*pi*f0*time)))
-xpck ck ck0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=28 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xnck ck ck0 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-cck ck vss 120f
-vvenv1 venv1 0 0.5
-vvenv2 venv2 0 1.15
-vvenv3 venv3 0 1.8
-xrep1 ck venv1 en rep1 vdd vss det_replica
-xrep2 ck venv2 en rep2 vdd vss det_replica
-xrep3 ck venv3 en rep3 vdd vss det_replica
-xlrep1 rep1 lrep1 en vdd vss det_limiter
-xlrep2 rep2 lrep2 en vdd vss det_limiter
-xlrep3 rep3 lrep3 en vdd vss det_limiter
+* MACRO WITH THE DETECTOR ON
+* Both channels see the corner's own RFOUT and replica, harmonics and all:
+* 0.5 V envelope until 16 ns, then 1.8 V.
+xpa rfin venv vdd vddh vss rfout test en det_en hold route vg2 polar_pa
+rload rfout vss 50
+rtest test vss 10meg
+ctest test vss 20p
+vvenv venv_src 0 pwl(0 0.5 16n 0.5 18n 1.8)
+rvenv venv_src venv 0.2
+brfin rfin_src 0 v={vdd}/2*(1+tanh(4.8*sin(2*pi*f0*time)))
+rrfin rfin_src rfin 50
+ven on_src 0 {vdd}
+voff off_src 0 0
+* The operating point is found with the detector off, which leaves the
+* comparator's inputs at a rail; detector and route rise at 1 ns.
+vdet det_src 0 pwl(0 0 1n 0 1.03n {vdd})
+xbufen on_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+xbufdet det_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
+xbufroute det_src vss vss vdd vdd route sky130_fd_sc_hd__buf_2
+xbufhold off_src vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+* estimated wire load
+cwen en vss 20f
+cwdet det_en vss 20f
+cwhold hold vss 20f
+cwroute route vss 20f
 
-* LIMITER ON SINES OF FIVE AMPLITUDES, 50 OHM SOURCE
-bsin1 sin1 0 v=0.24*sin(2*pi*f0*time)
-bsin2 sin2 0 v=0.27*sin(2*pi*f0*time)
-bsin3 sin3 0 v=0.4*sin(2*pi*f0*time)
-bsin4 sin4 0 v=0.6*sin(2*pi*f0*time)
-bsin5 sin5 0 v=1.0*sin(2*pi*f0*time)
-rsin1 sin1 tap1 50
-rsin2 sin2 tap2 50
-rsin3 sin3 tap3 50
-rsin4 sin4 tap4 50
-rsin5 sin5 tap5 50
-xlim1 tap1 lim1 en vdd vss det_limiter
-xlim2 tap2 lim2 en vdd vss det_limiter
-xlim3 tap3 lim3 en vdd vss det_limiter
-xlim4 tap4 lim4 en vdd vss det_limiter
-xlim5 tap5 lim5 en vdd vss det_limiter
-* about the XOR's input load
-clim1 lim1 vss 40f
-clim2 lim2 vss 40f
-clim3 lim3 vss 40f
-clim4 lim4 vss 40f
-clim5 lim5 vss 40f
+* COMPARATOR ON PHASE STEPS
+* Two channels as in the macro, from 25 ohm sources of 0.8 V. The reference
+* lags by 147, 153, 177, 183, 207 and 213 deg in turn, the first dwell 10.5 ns
+* and the others 6 ns.
+.func lag(t) {pwl(t, 0, 2.5656340, 10.5n, 2.5656340, 11n, 2.6703538, 16.5n, 2.6703538,
++ 17n, 3.0892328, 22.5n, 3.0892328, 23n, 3.1939525, 28.5n, 3.1939525, 29n, 3.6128316,
++ 34.5n, 3.6128316, 35n, 3.7175513, 1, 3.7175513)}
+bsa sa 0 v=0.8*sin(2*pi*f0*time)
+bsb sb 0 v=0.8*sin(2*pi*f0*time - lag(time))
+rsa sa ta 25
+rsb sb tb 25
+xlada ta la vss det_ladder
+xladb tb lb vss det_ladder
+xlima la ca enall vdd vss det_limiter
+xlimb lb cb enall vdd vss det_limiter
+xcmp ca cb rise fall vdd vss det_xor
+xflt rise fall vss held fheld vdd vss det_filter
+cfheld fheld vss 20p
+ven_all enall 0 pwl(0 0 1n 0 1.03n {vdd})
 
-* XOR ON A PHASE STEP OF ITS DRIVE
-* Two limiters on 0.6 V sines from 50 ohm feed the XOR, as in the macro. The
-* second sine lags the first by 45, 90 and 135 deg in turn (25 ns each), and
-* the XOR output feeds the first filter section, 3 kohm and 0.5 pF.
-.func phase_step(t) {pwl(t, 0, 0.7853982, 25n, 0.7853982, 25.5n, 1.5707963, 50n, 1.5707963, 50.5n, 2.3561945, 1, 2.3561945)}
-bsa sa 0 v=0.6*sin(2*pi*f0*time)
-bsb sb 0 v=0.6*sin(2*pi*f0*time - phase_step(time))
-rsa sa ta 50
-rsb sb tb 50
-xlxa ta xa en vdd vss det_limiter
-xlxb tb xb en vdd vss det_limiter
-xxor xa xb xout vdd vss det_xor
-xrxf xout xf vss sky130_fd_pr__res_high_po w=1 l=6.8
-xcxf xf vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* EDGE PAIRING
+* Four comparators at 180 deg, each behind its own pair of limiters whose
+* enable rises a quarter period after the last one's.
+bpa pa 0 v=0.8*sin(2*pi*f0*time)
+bpb pb 0 v=-0.8*sin(2*pi*f0*time)
+rpa pa pta 25
+rpb pb ptb 25
+xpla pta pla vss det_ladder
+xplb ptb plb vss det_ladder
+ven1 en1 0 pwl(0 0 2n 0 2.03n {vdd})
+ven2 en2 0 pwl(0 0 {2n+0.25/f0} 0 {2.03n+0.25/f0} {vdd})
+ven3 en3 0 pwl(0 0 {2n+0.5/f0} 0 {2.03n+0.5/f0} {vdd})
+ven4 en4 0 pwl(0 0 {2n+0.75/f0} 0 {2.03n+0.75/f0} {vdd})
+xla1 pla a1 en1 vdd vss det_limiter
+xlb1 plb b1 en1 vdd vss det_limiter
+xla2 pla a2 en2 vdd vss det_limiter
+xlb2 plb b2 en2 vdd vss det_limiter
+xla3 pla a3 en3 vdd vss det_limiter
+xlb3 plb b3 en3 vdd vss det_limiter
+xla4 pla a4 en4 vdd vss det_limiter
+xlb4 plb b4 en4 vdd vss det_limiter
+xc1 a1 b1 rise1 fall1 vdd vss det_xor
+xc2 a2 b2 rise2 fall2 vdd vss det_xor
+xc3 a3 b3 rise3 fall3 vdd vss det_xor
+xc4 a4 b4 rise4 fall4 vdd vss det_xor
+xf1 rise1 fall1 vss h1 t1 vdd vss det_filter
+xf2 rise2 fall2 vss h2 t2 vdd vss det_filter
+xf3 rise3 fall3 vss h3 t3 vdd vss det_filter
+xf4 rise4 fall4 vss h4 t4 vdd vss det_filter
+ct1 t1 vss 20p
+ct2 t2 vss 20p
+ct3 t3 vss 20p
+ct4 t4 vss 20p
 
 .control
 set num_threads=1
-save ck rep1 rep2 rep3 lrep1 lrep2 lrep3 sin1 lim1 lim2 lim3 lim4 lim5 xa xb xf vdd
-tran 1p 75n 0 2p
+save rfin_src rfout venv vdd xpa.sig xpa.ref xpa.rise xpa.fall ca cb rise fall
++ rise1 fall1 rise2 fall2 rise3 fall3 rise4 fall4
+tran 2p 40n 0 5p
+let sig = v(xpa.sig)
+let ref = v(xpa.ref)
+let macro_rise = v(xpa.rise)
+let macro_fall = v(xpa.fall)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata det_blocks.dat ck rep1 rep2 rep3 lrep1 lrep2 lrep3 sin1 lim1 lim2 lim3 lim4 lim5 xa xb xf vdd
+wrdata det_blocks.dat rfin_src rfout venv vdd sig ref macro_rise macro_fall ca cb rise fall
++ rise1 fall1 rise2 fall2 rise3 fall3 rise4 fall4
 .endc
 .end

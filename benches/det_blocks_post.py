@@ -6,18 +6,25 @@ import rfmeas
 from rfmeas import MeasurementError
 
 # SCHEDULE OF THE DET_BLOCKS DECK
-END_NS = 75.0
+# Each window is the last WINDOW_PERIODS carrier periods before its end time (ns).
 WINDOW_PERIODS = 12
-ENVELOPES = {"rep1": 0.5, "rep2": 1.15, "rep3": 1.8}       # V
-AMPLITUDES = {"lim1": 0.24, "lim2": 0.27, "lim3": 0.4, "lim4": 0.6, "lim5": 1.0}  # V peak
-XOR_WINDOW_ENDS_NS = (25.0, 50.0, 75.0)                      # 45, 90 and 135 deg steps
+VENV_TOLERANCE_MV = 30.0
+STATES = [(0.5, 16.0), (1.8, 40.0)]          # envelope (V), window end
+STEPS = [(150.0, 10.5, 16.5), (180.0, 22.5, 28.5), (210.0, 34.5, 40.0)]  # centre, -3 and +3 deg
+PAIRING_END_NS = 40.0
+PAIRS = 4
 
-COLUMNS = (["ck", "sin1", "xa", "xb", "xf", "vdd"] + list(ENVELOPES)
-           + ["lrep1", "lrep2", "lrep3"] + list(AMPLITUDES))
+COLUMNS = (["rfin_src", "rfout", "venv", "vdd", "sig", "ref", "macro_rise", "macro_fall",
+            "ca", "cb", "rise", "fall"]
+           + [f"{edge}{index}" for index in range(1, PAIRS + 1) for edge in ("rise", "fall")])
 
 
 def parse_arguments(argv):
-    return rfmeas.record_parser("det_blocks").parse_args(argv)
+    return rfmeas.argument_parser("det_blocks").parse_args(argv)
+
+
+def window(end_ns):
+    return rfmeas.window_ending(end_ns, WINDOW_PERIODS)
 
 
 def phasor(data, name, start):
@@ -28,59 +35,113 @@ def phasor(data, name, start):
 
 
 def duty_pct(data, name, start):
-    """Share of the window above the waveform's own mean, where the limiter trips."""
+    """Share of the window above half the supply."""
     grid = rfmeas.window_grid(data["time"], start, WINDOW_PERIODS)
     samples = np.interp(grid, data["time"], data[name])
-    return float(np.mean(samples > np.mean(samples)) * 100.0)
+    supply = rfmeas.window_mean(data["time"], data["vdd"], start, WINDOW_PERIODS)
+    return float(np.mean(samples > 0.5 * supply) * 100.0)
 
 
-def measure(data):
-    start = rfmeas.window_ending(END_NS, WINDOW_PERIODS)
-    figures = {}
+def comparator_reading(data, rise, fall, start):
+    """Reading in degrees of a comparator's two outputs, by the detector's law."""
+    time = data["time"]
+    supply = rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS)
+    mean = 0.5 * (rfmeas.window_mean(time, data[rise], start, WINDOW_PERIODS)
+                  + rfmeas.window_mean(time, data[fall], start, WINDOW_PERIODS))
+    return float(rfmeas.volts_to_deg(mean, supply))
 
-    # REPLICA
-    clock = phasor(data, "ck", start)
-    duties = {name: duty_pct(data, name, start) for name in ENVELOPES}
-    figures["replica_duty_0v5_pct"] = duties["rep1"]
-    figures["replica_duty_1v8_pct"] = duties["rep3"]
-    figures["replica_duty_err_pct"] = max(abs(duty - 50.0) for duty in duties.values())
-    low = rfmeas.phase_deg(phasor(data, "lrep1", start), clock)
-    high = rfmeas.phase_deg(phasor(data, "lrep3", start), clock)
-    figures["reference_phase_change_deg"] = float(rfmeas.wrap_deg(high - low))
 
-    # LIMITER DELAY AGAINST AMPLITUDE, k/A
-    source = phasor(data, "sin1", start)
-    names = list(AMPLITUDES)
-    delays = np.array([-rfmeas.phase_deg(phasor(data, name, start), source) for name in names])
-    delays = delays[0] + rfmeas.wrap_deg(delays - delays[0])
-    inverse = 1.0 / np.array([AMPLITUDES[name] for name in names])
-    figures["limiter_k_degv"] = float(np.polyfit(inverse, delays, 1)[0])
-    figures["limiter_k_low_degv"] = float((delays[0] - delays[1]) / (inverse[0] - inverse[1]))
-    figures["limiter_delay_span_deg"] = float(np.ptp(delays))
+def farthest(values, centre):
+    """The value farthest from centre (the first of equals)."""
+    return max(values, key=lambda value: abs(value - centre))
 
-    # XOR SLOPE FROM THE PHASE STEP
-    phases, readings = [], []
-    for end in XOR_WINDOW_ENDS_NS:
-        window = rfmeas.window_ending(end, WINDOW_PERIODS)
-        phases.append(abs(rfmeas.phase_deg(phasor(data, "xa", window), phasor(data, "xb", window))))
-        readings.append(rfmeas.reading_deg(data["time"], data["xf"], data["vdd"], window,
-                                           WINDOW_PERIODS))
-    if phases[2] - phases[0] < 45.0:
-        raise MeasurementError(f"the XOR phase step spans only {phases[2] - phases[0]:.1f} deg")
-    figures["xor_slope"] = (readings[2] - readings[0]) / (phases[2] - phases[0])
-    figures["xor_slope_low"] = (readings[1] - readings[0]) / (phases[1] - phases[0])
-    figures["xor_slope_high"] = (readings[2] - readings[1]) / (phases[2] - phases[1])
-    figures["xor_offset_deg"] = readings[1] - phases[1]
+
+# CHANNELS IN THE MACRO
+
+def measure_state(data, level, end_ns, expect_amp_1v8):
+    start = window(end_ns)
+    drive, output = rfmeas.drive_and_output(data, level, start, WINDOW_PERIODS,
+                                            VENV_TOLERANCE_MV)
+    signal, reference = phasor(data, "sig", start), phasor(data, "ref", start)
+    detector_phase = rfmeas.detector_phase_deg(signal, reference)
+    return {
+        "signal_channel": rfmeas.phase_deg(signal, output),
+        "reference_channel": rfmeas.phase_deg(reference, drive),
+        "detector_phase": detector_phase,
+        "offset": comparator_reading(data, "macro_rise", "macro_fall", start) - detector_phase,
+        "duty": {"sig": duty_pct(data, "sig", start), "ref": duty_pct(data, "ref", start)},
+        "note": rfmeas.amplitude_gate(abs(output),
+                                      rfmeas.expected_amplitude(expect_amp_1v8, level)),
+    }
+
+
+def channel_figures(data, expect_amp_1v8):
+    low, high = (measure_state(data, level, end, expect_amp_1v8) for level, end in STATES)
+    notes = [f"{level:g} V window: {state['note']}"
+             for (level, _), state in zip(STATES, (low, high)) if state["note"]]
+    if notes:
+        notes.append("the channel figures are not printed")
+        return {}, notes
+
+    signal_change = float(rfmeas.wrap_deg(high["signal_channel"] - low["signal_channel"]))
+    reference_change = float(rfmeas.wrap_deg(high["reference_channel"]
+                                             - low["reference_channel"]))
+    duties = {f"duty_{name}_{tag}_pct": state["duty"][name]
+              for tag, state in (("0v5", low), ("1v8", high)) for name in ("sig", "ref")}
+    figures = {
+        "signal_change_deg": signal_change,
+        "reference_change_deg": reference_change,
+        "channel_diff_deg": abs(signal_change - reference_change),
+        "xor_phase_0v5_deg": low["detector_phase"],
+        "xor_phase_deg": high["detector_phase"],
+        "xor_offset_change_deg": abs(high["offset"] - low["offset"]),
+        "limiter_duty_pct": farthest(list(duties.values()), 50.0),
+    }
+    figures.update(duties)
     return figures, []
 
 
+# COMPARATOR
+
+def slope_figures(data):
+    figures = {}
+    slopes = []
+    for centre, low_end, high_end in STEPS:
+        points = []
+        for end in (low_end, high_end):
+            start = window(end)
+            phase = rfmeas.detector_phase_deg(phasor(data, "ca", start), phasor(data, "cb", start))
+            points.append((phase, comparator_reading(data, "rise", "fall", start)))
+        (phase_low, reading_low), (phase_high, reading_high) = points
+        if not 4.0 < phase_high - phase_low < 8.0:
+            raise MeasurementError(f"the step about {centre:g} deg spans"
+                                   f" {phase_high - phase_low:.2f} deg at the comparator,"
+                                   " not about 6")
+        slope = (reading_high - reading_low) / (phase_high - phase_low)
+        figures[f"xor_slope_{centre:.0f}"] = slope
+        slopes.append(slope)
+    figures["xor_slope"] = farthest(slopes, 1.0)
+    return figures
+
+
+def pairing_figures(data):
+    start = window(PAIRING_END_NS)
+    readings = [comparator_reading(data, f"rise{index}", f"fall{index}", start)
+                for index in range(1, PAIRS + 1)]
+    return {"pairing_spread_deg": float(np.ptp(readings)),
+            "pairing_reading_deg": float(np.mean(readings))}
+
+
+def measure(data, arguments):
+    figures, notes = channel_figures(data, arguments.expect_amp_1v8)
+    figures.update(slope_figures(data))
+    figures.update(pairing_figures(data))
+    return figures, notes
+
+
 def main(argv=None):
-    arguments = parse_arguments(argv)
-
-    def read():
-        return rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_blocks.dat"), COLUMNS)
-
-    return rfmeas.report("det_blocks_post", read, measure)
+    return rfmeas.run_post("det_blocks_post", "det_blocks.dat", COLUMNS, measure,
+                           parse_arguments(argv))
 
 
 if __name__ == "__main__":

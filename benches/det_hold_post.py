@@ -29,7 +29,7 @@ def reading_at(data, start_ns, stop_ns):
     supply = np.mean(np.interp(grid, time, data["vdd"]))
     if supply <= 0:
         raise MeasurementError(f"supply {supply:g} V is not positive")
-    return float(np.mean(np.interp(grid, time, data["test"])) * 180.0 / supply)
+    return float(rfmeas.volts_to_deg(np.mean(np.interp(grid, time, data["test"])), supply))
 
 
 def measure(data):

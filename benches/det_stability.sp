@@ -71,14 +71,14 @@ ctbufhighi tbufhighi vss 20p
 * 1 Tohm resistor sets the held node's DC level at mid-range, since in hold
 * nothing else does. Its admittance is 3 % of the hold capacitor's at 1 Hz, the
 * start of the sweep, and less above.
-xholdfv mid on heldv fholdv vdd vss det_filter
+xholdfv mid mid on heldv fholdv vdd vss det_filter
 xholdbv heldv tholdv on vdd vddh vss det_buffer
 vtholdv tholdv fholdv dc 0 ac 1
 itholdv vss tholdv dc 0 ac 0
 rlevelv heldv mid 1e12
 rtholdv tholdv vss 10meg
 ctholdv tholdv vss 20p
-xholdfi mid on heldi fholdi vdd vss det_filter
+xholdfi mid mid on heldi fholdi vdd vss det_filter
 xholdbi heldi tholdi on vdd vddh vss det_buffer
 vtholdi tholdi fholdi dc 0 ac 0
 itholdi vss tholdi dc 0 ac 1

@@ -41,7 +41,7 @@ cwroute route vss 20f
 .control
 set num_threads=1
 save rfin_src rfout vdd test det_en xpa.sig xpa.ref
-tran 2p 260n 0 5p
+tran 2p 350n 0 5p
 
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,7 @@ from rfmeas import MeasurementError
 
 # SCHEDULE OF THE DET_START DECK
 ENVELOPE = 0.5                # V, all through the run
-FINAL_END_NS = 260.0          # the final reading is the last WINDOW_PERIODS periods
+FINAL_END_NS = 350.0          # the final reading is the last WINDOW_PERIODS periods
 STEADY_NS = 40.0              # the reading must already be final this long before the end
 WINDOW_PERIODS = 12
 BAND_DEG = 0.5
@@ -36,7 +36,7 @@ def measure(data, arguments):
 
     enabled = enable_time(time, data["det_en"], vdd)
     final = rfmeas.reading_deg(time, data["test"], data["vdd"], start, WINDOW_PERIODS)
-    reading = data["test"] * 180.0 / vdd
+    reading = rfmeas.volts_to_deg(data["test"], vdd)
     outside = np.flatnonzero((time > enabled) & (np.abs(reading - final) > BAND_DEG))
 
     figures = {"final_reading_deg": final}

@@ -16,8 +16,8 @@ rvdd vdd_src vdd 0.1
 vvddh vddh_src 0 {vddh}
 rvddh vddh_src vddh 10
 
-* ENVELOPE, 0.5 V then 1.8 V from 215 ns
-vvenv venv_src 0 pwl(0 0.5 215n 0.5 217n 1.8)
+* ENVELOPE, 0.5 V then 1.8 V from 345 ns
+vvenv venv_src 0 pwl(0 0.5 345n 0.5 347n 1.8)
 rvenv venv_src venv 0.2
 
 * RF DRIVE, 50 ohm source, about 30 ps edges
@@ -25,14 +25,14 @@ brfin rfin_src 0 v={vdd}/2*(1+tanh(4.8*sin(2*pi*f0*time)))
 rrfin rfin_src rfin 50
 
 * CONTROL PINS THROUGH KIT BUFFERS
-* Detector and route are on from the operating point, as after the sequencer's
-* read command. Hold from 200 to 215 ns and from 315 ns. The first reading starts
-* from whichever rail the operating point leaves the XOR at, so it gets 200 ns,
-* still short of the sequencer's least settle time of 320 ns.
+* The operating point is found with the detector off. Detector and route rise
+* together at 5 ns, as in the sequencer's test read, and the first reading is
+* held 320 ns later, the sequencer's least settle time. Hold opens again with
+* the envelope step and closes at 405 ns for the 1.8 V reading.
 ven en_src 0 {vdd}
-vdet det_en_src 0 {vdd}
-vroute route_src 0 {vdd}
-vhold hold_src 0 pwl(0 0 200n 0 200.1n {vdd} 215n {vdd} 215.1n 0 315n 0 315.1n {vdd})
+vdet det_en_src 0 pwl(0 0 5n 0 5.1n {vdd})
+vroute route_src 0 pwl(0 0 5n 0 5.1n {vdd})
+vhold hold_src 0 pwl(0 0 325n 0 325.1n {vdd} 345n {vdd} 345.1n 0 405n 0 405.1n {vdd})
 xbufen en_src vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 xbufdet det_en_src vss vss vdd vdd det_en sky130_fd_sc_hd__buf_2
 xbufhold hold_src vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
@@ -46,7 +46,7 @@ cwroute route vss 20f
 .control
 set num_threads=1
 save rfin_src rfout venv vdd test hold xpa.sig xpa.ref xpa.xfilt.f2
-tran 2p 330n 0 5p
+tran 2p 420n 0 5p
 
 let xor_sig = v(xpa.sig)
 let xor_ref = v(xpa.ref)

@@ -4,10 +4,12 @@ import rfmeas
 
 # SCHEDULE OF THE DET_TRACK DECK
 # Each window is the last WINDOW_PERIODS carrier periods before its end time (ns).
-STATES = [            # envelope (V), phase window end, held reading window end
-    (0.5, 200.0, 215.0),
-    (1.8, 315.0, 330.0),
+STATES = [            # envelope (V), phase window end (hold), held reading window end
+    (0.5, 325.0, 344.0),
+    (1.8, 405.0, 419.0),
 ]
+# ngspice's words when its operating point falls back to a transient one
+FALLBACK_NOTE = "Transient op started"
 WINDOW_PERIODS = 12
 VENV_TOLERANCE_MV = 30.0
 
@@ -15,7 +17,22 @@ COLUMNS = ["rfin_src", "rfout", "venv", "vdd", "test", "xor_sig", "xor_ref", "fi
 
 
 def parse_arguments(argv):
-    return rfmeas.argument_parser("det_track").parse_args(argv)
+    parser = rfmeas.argument_parser("det_track")
+    parser.add_argument("--log", help="ngspice log of the run (default $SIGNOFF_DIR/run.log)")
+    return parser.parse_args(argv)
+
+
+def operating_point_note(path):
+    """Why the run cannot stand, or None when ngspice found its operating point
+    without the transient fallback, which would leave the detector's start to chance."""
+    try:
+        with open(path, errors="replace") as stream:
+            log = stream.read()
+    except OSError as error:
+        raise rfmeas.MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    if FALLBACK_NOTE in log:
+        return "the operating point was found by the transient fallback"
+    return None
 
 
 def window_start(end_ns):
@@ -35,10 +52,11 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
     return {
         "level": level,
         "phase": rfmeas.phase_deg(output, drive),
-        "detector_phase": rfmeas.phase_deg(signal, reference),
+        "detector_phase": rfmeas.detector_phase_deg(signal, reference),
         "reading": reading,
-        "ripple": rfmeas.window_peak_to_peak(time, data["filter"], start, WINDOW_PERIODS)
-                  * 180.0 / rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS),
+        "ripple": float(rfmeas.volts_to_deg(
+            rfmeas.window_peak_to_peak(time, data["filter"], start, WINDOW_PERIODS),
+            rfmeas.window_mean(time, data["vdd"], start, WINDOW_PERIODS))),
         "note": (rfmeas.amplitude_gate(
                      abs(output), rfmeas.expected_amplitude(expect_amp_1v8, level))
                  or rfmeas.reading_mismatch(reading, signal, reference)),
@@ -49,15 +67,14 @@ def measure(data, arguments):
     low, high = (measure_state(data, level, phase_end, read_end, arguments.expect_amp_1v8)
                  for level, phase_end, read_end in STATES)
 
-    # The XOR reads the size of the phase between its inputs, so a lead of RFOUT
-    # raises the reading only while the signal input leads the reference.
-    direction = 1.0 if high["detector_phase"] > 0 else -1.0
+    # The detector reads the lag of the reference behind the signal, so a lead of
+    # RFOUT raises the reading.
     phase_change = rfmeas.wrap_deg(high["phase"] - low["phase"])
     reading_change = high["reading"] - low["reading"]
 
     figures = {
-        "xor_phase_deg": abs(high["detector_phase"]),
-        "xor_phase_0v5_deg": abs(low["detector_phase"]),
+        "xor_phase_deg": high["detector_phase"],
+        "xor_phase_0v5_deg": low["detector_phase"],
         "reading_0v5_deg": low["reading"],
         "reading_1v8_deg": high["reading"],
         "phase_change_deg": phase_change,
@@ -65,10 +82,13 @@ def measure(data, arguments):
     }
     notes = [f"{state['level']:g} V window: {state['note']}" for state in (low, high)
              if state["note"]]
+    fallback = operating_point_note(rfmeas.data_path(arguments.log, "run.log"))
+    if fallback:
+        notes.append(fallback)
     if notes:
         notes.append("track_err_deg is not printed")
     else:
-        figures["track_err_deg"] = abs(reading_change - direction * phase_change)
+        figures["track_err_deg"] = abs(reading_change - phase_change)
     return figures, notes
 
 

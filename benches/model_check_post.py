@@ -92,7 +92,7 @@ def measure_dwell(data, level, end_ns, expect_amp_1v8):
         "level": level,
         "amplitude": abs(output),
         "phase": rfmeas.phase_deg(output, drive),
-        "reading": abs(rfmeas.phase_deg(signal, reference)),
+        "reading": rfmeas.detector_phase_deg(signal, reference),
         "note": rfmeas.amplitude_gate(
             abs(output), rfmeas.expected_amplitude(expect_amp_1v8, level)),
     }

@@ -47,12 +47,17 @@ def parse_arguments(argv):
     parser.add_argument("--window-periods", type=int, default=WINDOW_PERIODS,
                         help="carrier periods measured at the end of each dwell")
     parser.add_argument("--venv-tolerance-mv", type=float, default=VENV_TOLERANCE_MV)
+    parser.add_argument("--gate-db", type=float, default=rfmeas.GATE_DB,
+                        help="largest output amplitude error of a window that is measured")
+    parser.add_argument("--own-reference-db", type=float,
+                        help="gate the 1.8 V window this far from --expect-amp-1v8 and every"
+                             " other window against the run's own 1.8 V amplitude")
     return parser.parse_args(argv)
 
 
 # PER-WINDOW MEASUREMENTS
 
-def measure_window(data, level, start, arguments):
+def measure_window(data, level, start, arguments, expect_amp_1v8, gate_db=rfmeas.GATE_DB):
     time = data["time"]
     periods = arguments.window_periods
     window = {"level": level, "start": start}
@@ -65,8 +70,8 @@ def measure_window(data, level, start, arguments):
     if level == 0:
         window["note"] = None
         return window
-    expected = rfmeas.expected_amplitude(arguments.expect_amp_1v8, level)
-    window["note"] = rfmeas.amplitude_gate(abs(output), expected)
+    expected = rfmeas.expected_amplitude(expect_amp_1v8, level)
+    window["note"] = rfmeas.amplitude_gate(abs(output), expected, gate_db)
 
     pout = rfmeas.sine_power(abs(output))
     pdc = rfmeas.window_mean(time, data["venv"] * data["ienv"], start, periods)
@@ -103,13 +108,23 @@ def reference_diagnostics(data, start, periods):
     figures["m2_vds_peak_v"] = data["drain"][inside][peak] - x
 
     figures["turnon_share_pct"] = turn_on_share_pct(data, start, periods)
+    figures.update(harmonics_dbc(data, start, periods, REFERENCE_LEVEL))
+    return figures
+
+
+def harmonics_dbc(data, start, periods, level):
+    """Second and third harmonic at RFOUT against its fundamental, named by level
+    (h2_dbc at 1.8 V, h2_0v5_dbc elsewhere)."""
+    time = data["time"]
     output = rfmeas.fundamental(time, data["rfout"], start, periods)
+    suffix = "" if level == REFERENCE_LEVEL else f"_{level_tag(level)}"
+    figures = {}
     for order in (2, 3):
         harmonic = rfmeas.fundamental(time, data["rfout"], start, order * periods,
                                       f0=order * rfmeas.F0)
         if harmonic == 0:
-            raise MeasurementError(f"no harmonic {order} at rfout in the 1.8 V window")
-        figures[f"h{order}_dbc"] = 20.0 * np.log10(abs(harmonic) / abs(output))
+            raise MeasurementError(f"no harmonic {order} at rfout in the {level:g} V window")
+        figures[f"h{order}{suffix}_dbc"] = 20.0 * np.log10(abs(harmonic) / abs(output))
     return figures
 
 
@@ -143,10 +158,26 @@ def measure(data, arguments):
             f"{arguments.window_periods} carrier periods do not fit"
             f" in a {arguments.dwell_ns:g} ns dwell")
 
+    starts = {level: arguments.start_ns * 1e-9 + (index + 1) * dwell - span
+              for index, level in enumerate(levels)}
     windows = {}
-    for index, level in enumerate(levels):
-        start = arguments.start_ns * 1e-9 + (index + 1) * dwell - span
-        windows[level] = measure_window(data, level, start, arguments)
+    expect_amp_1v8 = arguments.expect_amp_1v8
+    # A bias that lowers the whole output is judged against its own 1.8 V point,
+    # which must still be within the wider gate of the nominal output.
+    if arguments.gate_db <= 0:
+        raise MeasurementError("--gate-db must be positive")
+    if arguments.own_reference_db is not None:
+        if arguments.own_reference_db <= 0:
+            raise MeasurementError("--own-reference-db must be positive")
+        top = measure_window(data, REFERENCE_LEVEL, starts[REFERENCE_LEVEL], arguments,
+                             expect_amp_1v8, arguments.own_reference_db)
+        windows[REFERENCE_LEVEL] = top
+        if top["note"] is None:
+            expect_amp_1v8 = top["amplitude"]
+    for level in levels:
+        if level not in windows:
+            windows[level] = measure_window(data, level, starts[level], arguments,
+                                            expect_amp_1v8, arguments.gate_db)
 
     active = [windows[level] for level in levels if level > 0]
     low = windows[LOW_LEVEL]
@@ -163,6 +194,7 @@ def measure(data, arguments):
         figures["de_1v8_pct"] = 100.0 * top["pout"] / top["pdc"]
     if low["note"] is None:
         figures["de_0v5_pct"] = 100.0 * low["pout"] / low["pdc"]
+        figures.update(harmonics_dbc(data, low["start"], arguments.window_periods, LOW_LEVEL))
     if all_running:
         figures["phase_spread_deg"] = rfmeas.phase_spread_deg(
             [window["phase"] for window in active])

@@ -89,7 +89,7 @@ def measure_test_read(data):
 
     held = reading_deg(data, before)
     result = {
-        "test_phase_deg": abs(rfmeas.phase_deg(signal, reference)),
+        "test_phase_deg": rfmeas.detector_phase_deg(signal, reference),
         "test_reading_deg": held,
         "test_hold_drift_deg": reading_deg(data, after) - held,
     }

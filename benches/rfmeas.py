@@ -14,6 +14,7 @@ EXPECT_AMP_1V8 = 1.18       # RFOUT peak at a 1.8 V envelope, V (11.4 dBm at tt)
 POINTS_PER_PERIOD = 400     # uniform resampling grid
 MIN_POINTS_PER_PERIOD = 20  # coarsest simulator output accepted in a window
 READING_TOLERANCE_DEG = 20.0  # detector reading against the phase it reads
+DEG_PER_SUPPLY = 360.0      # detector law, degrees of reading for V(TEST) = VDD
 
 
 class MeasurementError(Exception):
@@ -224,30 +225,40 @@ def dbm(power):
 
 # DETECTOR READING
 
+def volts_to_deg(volts, supply):
+    """The detector's law: the paired-edge detector's mean output is VDD x theta / 360."""
+    return np.asarray(volts) * DEG_PER_SUPPLY / supply
+
+
 def reading_deg(time, test, vdd, start, periods, f0=F0):
-    """Test-pin reading in degrees, V(TEST) x 180 / VDD, averaged over the window."""
+    """Test-pin reading in degrees, V(TEST) x 360 / VDD, averaged over the window."""
     supply = window_mean(time, vdd, start, periods, f0)
     if supply <= 0:
         raise MeasurementError(f"supply {supply:g} V in the reading window is not positive")
-    return window_mean(time, test, start, periods, f0) * 180.0 / supply
+    return float(volts_to_deg(window_mean(time, test, start, periods, f0), supply))
 
 
 def xor_inputs(data, start, periods, where):
-    """Phasors of the XOR's signal and reference inputs (columns xor_sig, xor_ref)."""
+    """Phasors of the detector's signal and reference inputs (columns xor_sig, xor_ref)."""
     signal = fundamental(data["time"], data["xor_sig"], start, periods)
     reference = fundamental(data["time"], data["xor_ref"], start, periods)
     if min(abs(signal), abs(reference)) < 1e-3:
-        raise MeasurementError(f"an XOR input does not toggle {where}")
+        raise MeasurementError(f"a detector input does not toggle {where}")
     return signal, reference
 
 
+def detector_phase_deg(signal, reference):
+    """What the detector reads: the lag of the reference behind the signal, 0 to 360 deg."""
+    return float(np.mod(phase_deg(signal, reference), 360.0))
+
+
 def reading_mismatch(reading, signal, reference, tolerance_deg=READING_TOLERANCE_DEG):
-    """Why a test reading cannot stand, or None when it matches the size of the
-    phase between the XOR inputs (the XOR reads its size) within the tolerance."""
-    expected = abs(phase_deg(signal, reference))
+    """Why a test reading cannot stand, or None when it matches the phase between
+    the detector's inputs within the tolerance."""
+    expected = detector_phase_deg(signal, reference)
     if abs(reading - expected) > tolerance_deg:
         return (f"test reading {reading:.2f} deg is {reading - expected:+.2f} deg from the"
-                f" XOR-input phase {expected:.2f} deg (tolerance {tolerance_deg:g} deg)")
+                f" detector-input phase {expected:.2f} deg (tolerance {tolerance_deg:g} deg)")
     return None
 
 

@@ -263,3 +263,161 @@ the reviewer.
      - The planted strap fault moves the top of M1's source strap on every metal
        layer.
      - [[fault]] fault_m1_source_strap in the core's sign-off (fails lvs).
+
+Review of the corners, the drawn core, the model and the sequencer
+------------------------------------------------------------------
+
+The landing with the drawn core, the model and the sequencer was read as a designer
+would, from the records of a whole CI run on a clean clone, and a revised plan was given
+to one reviewer with no part in it. Findings T1 to T10 come from the reading, R1 to R5
+and m1 to m6 from the reviewer. The detector's third design answers them. Where a row
+is still missed, the last column says so and the miss stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The two limiter channels saw different waveforms from different sources
+       (square edges from about 700 ohm against a sine from 25 ohm), so their
+       amplitude effects did not cancel: tracking read 2.55 to 5.90 deg at tt.
+     - serious
+     - det_ladder, the same three-pole RC ladder in front of each limiter; the
+       replica drives it directly from its switches.
+     - det_blocks row channel_match (``channel_diff_deg``) at every corner;
+       det_track, 10 samples at every corner.
+   * - T2
+     - No single channel was flat enough to stand against a fixed reference
+       (+6.6 to +9.6 deg at the ss corners).
+     - serious
+     - The reference stays envelope-scaled; only the difference of the channels is
+       budgeted.
+     - det_blocks prints each channel's change (``signal_change_deg``,
+       ``reference_change_deg``) and their difference.
+   * - T3
+     - The AOI22 XOR lost its 65 to 90 ps pulses at 1.62 V and read with a slope
+       of 1.46 at tt.
+     - serious
+     - A paired-edge comparator near 180 deg: each half is a state node set by one
+       input's edge and reset by the other's, on rising and on falling edges, so
+       its output pulses are about half a carrier period long.
+     - det_blocks rows comparator_slope (steps of 6 deg about 150, 180 and 210 deg)
+       and comparator_offset (the macro's comparator between the two envelope
+       states).
+   * - T4
+     - The signal limiter's duty cycle fell to 40 to 43 % at 0.5 V at the ss corners.
+     - serious
+     - Limiter stages AC-coupled and each biased at its own trip point, so no trip
+       point offset reaches the output.
+     - det_blocks row limiter_duty, both channels at both states.
+   * - T5
+     - det_start printed no figure at the ss corners, so the planted limiter fault
+       could catch nothing.
+     - serious
+     - det_start runs 350 ns, so a start of up to about 290 ns prints its time and
+       fails the row; the buffer slews.
+     - det_start at every corner; fault_limiter_feedback.
+   * - T6
+     - det_track's operating point converged only through the transient fallback,
+       which left the XOR's starting rail to chance.
+     - serious
+     - det_track finds its operating point with the detector off, raises det_en and
+       ROUTE by an edge, and holds the first reading 320 ns later.
+     - det_track's post script reads the run log and prints no tracking figure
+       after a transient fallback; unit test with such a log.
+   * - T7
+     - The conventional comparison printed no spread at ss_hot and ff_cold.
+     - minor
+     - Its windows are gated against its own 1.8 V output, which must itself lie
+       within 10 dB of 0.71 V.
+     - conventional at every corner; unit tests of the gate, a dead PA included.
+   * - T8
+     - The README gave the share of the triode bias at tt only.
+     - minor
+     - The datasheet gives output, amplitude tracking and phase spread of both biases
+       at every corner.
+     - conventional and pa_sweep at every corner.
+   * - T9
+     - A whole CI run took 3523 s on another machine.
+     - minor
+     - det_track and det_start shortened to what their readings need; det_blocks
+       and det_step are short.
+     - The README records the wall time of the final CI run.
+   * - T10
+     - The Tian probes sit inside det_limiter and det_buffer, which would fail LVS
+       once drawn.
+     - minor
+     - None yet: no detector block is drawn. The probes move out of the netlists
+       when the front end is drawn.
+     - LVS of the drawn detector blocks, not built yet.
+   * - R1
+     - RFOUT's H2 and H3 at 0.5 V move the mean of its zero crossings by up to
+       4.6 deg (ss_hot) against the fundamental.
+     - serious
+     - The ladder attenuates H2 and H3 before the limiter; pa_sweep prints H2 and
+       H3 at 0.5 V.
+     - det_blocks drives the signal ladder with the corner's own RFOUT in the
+       macro; pa_sweep ``h2_0v5_dbc`` and ``h3_0v5_dbc``.
+   * - R2
+     - Without the replica the limiter movement would stand as error at three
+       corners.
+     - serious
+     - The replica stays; both channels have the same ladder and limiter.
+     - det_blocks channel_match at every corner; det_track with 10 mismatch samples
+       at every corner. det_blocks itself runs without mismatch.
+   * - R3
+     - The buffer slewed at 9 to 11 V/us into 20 pF and overshot by 14 to 24 deg.
+     - serious
+     - Class-AB folded-cascode buffer whose output gates are held apart by a
+       floating pair, compensated at the cascode sources.
+     - det_step rows buffer_step, buffer_slew and buffer_supply; det_start;
+       polar_run's hold drift.
+   * - R4
+     - A divider's random start would give a mirror reading on a share of releases.
+     - serious (if chosen)
+     - The comparator has no divider: every edge forces its state node.
+     - det_blocks row edge_pairing: four comparators released a quarter period
+       apart. det_track and det_start release at one instant each.
+   * - R5
+     - The law V x 180 / VDD fits only a rail-to-rail XOR.
+     - serious
+     - The law is V x 360 / VDD, the mean of the comparator's two halves; rfmeas,
+       the model and the datasheet use it.
+     - Unit tests of rfmeas (law and the lag read from 0 to 360 deg) and of every
+       detector post script with records of known reading.
+   * - m1
+     - The XOR's gain error acts on up to 5 deg of change at its inputs.
+     - minor
+     - Budgeted at 1 +- 0.15 on 5 deg.
+     - det_blocks comparator_slope.
+   * - m2
+     - An averaged slope hides the local slope at the operating phase.
+     - minor
+     - Local slopes from steps of 6 deg about three phases that span the corners'
+       operating phases.
+     - det_blocks ``xor_slope_150``, ``xor_slope_180``, ``xor_slope_210``.
+   * - m3
+     - Mismatch moves with the envelope.
+     - minor
+     - Measured over ten seeds.
+     - det_track, 10 samples at every corner.
+   * - m4
+     - A node of MIMs alone leaves the operating point singular.
+     - minor
+     - Every ladder node has a res_high_po path.
+     - det_track's fallback check.
+   * - m5
+     - The budget's amplitude range belonged to the old load.
+     - minor
+     - Restated from pa_sweep.
+     - pa_sweep at every corner.
+   * - m6
+     - The replica loads the predriver output at all times.
+     - minor
+     - The PA rows are run with the ladders and replica in place.
+     - pa_sweep and core_sweep at every corner on the extracted core.

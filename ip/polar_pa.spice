@@ -8,9 +8,11 @@ xload drain venv rfout vss pa_load
 
 * TEST-MODE DETECTOR
 xrep drv venv det_en rep vdd vss det_replica
-xlimsig rfout sig det_en vdd vss det_limiter
-xlimref rep ref det_en vdd vss det_limiter
-xxor sig ref xor vdd vss det_xor
-xfilt xor hold held test vdd vss det_filter
+xladsig rfout sigtap vss det_ladder
+xladref rep reftap vss det_ladder
+xlimsig sigtap sig det_en vdd vss det_limiter
+xlimref reftap ref det_en vdd vss det_limiter
+xxor sig ref rise fall vdd vss det_xor
+xfilt rise fall hold held test vdd vss det_filter
 xbuf held test route vdd vddh vss det_buffer
 .ends polar_pa

@@ -146,6 +146,6 @@ module polar_pa_model #(
 
     // TEST PIN
     assign test_hiz = ~route;
-    assign test_v   = route ? VDD * filter_state / 180.0 : 0.0;
+    assign test_v   = route ? VDD * filter_state / 360.0 : 0.0;
 
 endmodule

@@ -168,8 +168,8 @@ def write_hold(path, droop_deg=0.2, step_deg=0.05, hold_ns=300.0):
     time = np.concatenate([np.linspace(0, 400e-9, 4001), np.linspace(401e-9, 1.31e-3, 2000)])
     held = time > hold_ns * 1e-9
     since = np.clip(time - hold_ns * 1e-9, 0, None)
-    reading = 90.0 + np.where(held, step_deg - droop_deg * since / 1e-3, 0.0)
-    columns = {"vdd": np.full_like(time, VDD), "test": reading * VDD / 180,
+    reading = 180.0 + np.where(held, step_deg - droop_deg * since / 1e-3, 0.0)
+    columns = {"vdd": np.full_like(time, VDD), "test": reading * VDD / 360,
                "hold": np.where(held, VDD, 0.0)}
     return write_record(path, time, columns)
 
@@ -180,7 +180,7 @@ def test_hold_known_answer(tmp_path):
     # 2 us of the droop fall before the settled reading is taken
     assert figures["droop_deg"] == pytest.approx(0.2 * 0.998, abs=0.002)
     assert figures["hold_step_deg"] == pytest.approx(0.05 - 0.0004, abs=0.002)
-    assert figures["reading_before_deg"] == pytest.approx(90.0, abs=0.001)
+    assert figures["reading_before_deg"] == pytest.approx(180.0, abs=0.001)
 
 
 def test_hold_rising_droop_is_positive(tmp_path):

@@ -356,3 +356,73 @@ def test_schedule_disagrees_with_deck(nominal_file):
     result, _ = run("--data", nominal_file, "--dwell-ns", "9.5")
     assert result.returncode != 0
     assert "venv" in result.stderr
+
+
+def test_harmonics_at_both_levels(tmp_path):
+    case = nominal()
+    case["harmonics"] = {2: -14.0, 3: -26.0}
+    _, figures = run("--data", write_wrdata(tmp_path / "pa_sweep.dat", sweep(case)))
+    for suffix in ("", "_0v5"):
+        assert figures[f"h2{suffix}_dbc"] == pytest.approx(-14.0, abs=0.05)
+        assert figures[f"h3{suffix}_dbc"] == pytest.approx(-26.0, abs=0.05)
+
+
+# OWN 1.8 V REFERENCE (CONVENTIONAL BIAS)
+
+def lowered(case, offset_db):
+    case["gain"] = {level: gain + offset_db for level, gain in case["gain"].items()}
+    return case
+
+
+@pytest.mark.parametrize("offset_db", [-4.0, 3.5])
+def test_own_reference_prints_a_lowered_or_raised_run(tmp_path, offset_db):
+    data = write_wrdata(tmp_path / "pa_sweep.dat", sweep(lowered(nominal(), offset_db)))
+    result, figures = run("--data", data)
+    assert "phase_spread_deg" not in figures
+
+    result, figures = run("--data", data, "--own-reference-db", 10)
+    assert result.returncode == 0, result.stderr
+    assert figures["amp_err_db"] == pytest.approx(0.45, abs=0.01)
+    assert figures["pout_1v8_dbm"] == pytest.approx(11.436 + offset_db, abs=0.01)
+
+
+def test_own_reference_still_catches_a_dead_pa(tmp_path):
+    data = write_wrdata(tmp_path / "pa_sweep.dat", sweep(lowered(nominal(), -30.0)))
+    result, figures = run("--data", data, "--own-reference-db", 10)
+    assert result.returncode == 0, result.stderr
+    assert "phase_spread_deg" not in figures
+    assert "pout_1v8_dbm" not in figures
+    assert_no_zero(result)
+
+
+def test_own_reference_one_window_off(tmp_path):
+    case = lowered(nominal(), -4.0)
+    case["gain"][0.9] += 3.5
+    data = write_wrdata(tmp_path / "pa_sweep.dat", sweep(case))
+    result, figures = run("--data", data, "--own-reference-db", 10)
+    assert "phase_spread_deg" not in figures
+    assert re.search(r"^note: 0.9 V window", result.stdout, re.MULTILINE)
+
+
+def test_own_reference_must_be_positive(tmp_path):
+    data = write_wrdata(tmp_path / "pa_sweep.dat", sweep(nominal()))
+    result, _ = run("--data", data, "--own-reference-db", 0)
+    assert result.returncode != 0
+    assert "own-reference-db" in result.stderr
+
+
+def test_wider_gate_for_a_poorly_tracking_run(tmp_path):
+    case = lowered(nominal(), -4.0)
+    case["gain"][0.5] -= 5.0
+    data = write_wrdata(tmp_path / "pa_sweep.dat", sweep(case))
+    _, figures = run("--data", data, "--own-reference-db", 10)
+    assert "phase_spread_deg" not in figures
+    _, figures = run("--data", data, "--own-reference-db", 10, "--gate-db", 10)
+    assert figures["amp_err_db"] == pytest.approx(4.8, abs=0.01)
+
+
+def test_wider_gate_still_catches_a_dead_pa(tmp_path):
+    data = write_wrdata(tmp_path / "pa_sweep.dat", sweep(lowered(nominal(), -30.0)))
+    result, figures = run("--data", data, "--own-reference-db", 10, "--gate-db", 10)
+    assert "phase_spread_deg" not in figures
+    assert_no_zero(result)

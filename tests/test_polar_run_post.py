@@ -35,7 +35,7 @@ def output_phase(time, offsets):
 
 
 def write_run(path, offsets=(0, -2, -2, -5, -5), tau=4e-9, gain_db=0.0,
-              reading_deg=90.0, xor_phase_deg=85.0, drift_deg=0.0):
+              reading_deg=180.0, xor_phase_deg=185.0, drift_deg=0.0):
     generator = np.random.default_rng(7)
     steps = (0.6 + 0.8 * generator.random(50000)) / (25 * F0)
     time = np.concatenate([[0.0], np.cumsum(steps)])
@@ -51,7 +51,7 @@ def write_run(path, offsets=(0, -2, -2, -5, -5), tau=4e-9, gain_db=0.0,
     drive = drive_phase(time)
     output = drive + output_phase(time, offsets)
     reference = output - np.radians(xor_phase_deg)
-    test = np.where(time < HOLD_TIME, reading_deg, reading_deg + drift_deg) * VDD / 180
+    test = np.where(time < HOLD_TIME, reading_deg, reading_deg + drift_deg) * VDD / 360
 
     columns = {
         "rfin_src": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time + drive))),
@@ -93,16 +93,17 @@ def test_settle_time(nominal):
 
 def test_test_read(nominal):
     _, figures = nominal
-    assert figures["test_reading_deg"] == pytest.approx(90.0, abs=0.01)
-    assert figures["test_phase_deg"] == pytest.approx(85.0, abs=0.3)
+    assert figures["test_reading_deg"] == pytest.approx(180.0, abs=0.01)
+    assert figures["test_phase_deg"] == pytest.approx(185.0, abs=0.3)
     assert figures["test_hold_drift_deg"] == pytest.approx(0.0, abs=0.01)
 
 
-@pytest.mark.parametrize("xor_phase", [70.0, -70.0])
-def test_test_read_either_polarity(tmp_path, xor_phase):
-    _, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", reading_deg=70.0,
-                                            xor_phase_deg=xor_phase))
-    assert figures["test_phase_deg"] == pytest.approx(70.0, abs=0.3)
+@pytest.mark.parametrize("lag, reads", [(150.0, 150.0), (-150.0, 210.0)])
+def test_test_read_either_side_of_zero(tmp_path, lag, reads):
+    # the detector reads the reference's lag behind the signal, from 0 to 360 deg
+    _, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", reading_deg=reads,
+                                            xor_phase_deg=lag))
+    assert figures["test_phase_deg"] == pytest.approx(reads, abs=0.3)
     assert "pm_err_deg" in figures
 
 
@@ -123,9 +124,9 @@ def test_dead_pa_prints_no_error(tmp_path):
 
 
 def test_reading_far_from_phase_prints_no_error(tmp_path):
-    result, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", reading_deg=30.0))
+    result, figures = run_post(SCRIPT, write_run(tmp_path / "polar_run.dat", reading_deg=150.0))
     assert "pm_err_deg" not in figures
-    assert "XOR-input" in result.stdout
+    assert "detector-input" in result.stdout
 
 
 def test_reading_that_moves_after_hold_prints_no_error(tmp_path):

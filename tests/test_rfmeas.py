@@ -228,3 +228,17 @@ def test_read_rows_garbled(tmp_path, text):
 def test_read_rows_missing(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         rfmeas.read_rows(tmp_path / "absent.txt", 2)
+
+
+# DETECTOR LAW
+
+def test_reading_law_is_360_deg_per_supply():
+    assert rfmeas.volts_to_deg(0.9, 1.8) == pytest.approx(180.0)
+    assert rfmeas.volts_to_deg(0.45, 1.62) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("lead, reads", [(30.0, 30.0), (-30.0, 330.0), (180.0, 180.0)])
+def test_detector_reads_the_reference_lag(lead, reads):
+    signal = np.exp(1j * np.radians(lead + 10.0))
+    reference = np.exp(1j * np.radians(10.0))
+    assert rfmeas.detector_phase_deg(signal, reference) == pytest.approx(reads, abs=1e-9)

@@ -139,7 +139,7 @@ module pa_test_seq_model_tb;
             fail($sformatf("RFOUT carries %.3f V with pa_en low", amplitude_v));
 
         if (expect_hold && hold === 1'b1 && route === 1'b1) begin
-            held_now = test_v * 180.0 / VDD;
+            held_now = test_v * 360.0 / VDD;
             checks++;
             if (held_now - held_reading > TOLERANCE_DEG || held_reading - held_now > TOLERANCE_DEG)
                 fail($sformatf("held reading %.3f deg, %.3f deg at hold", held_now, held_reading));

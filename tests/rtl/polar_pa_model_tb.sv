@@ -45,7 +45,7 @@ module polar_pa_model_tb;
     endtask
 
     function automatic real test_reading();
-        return test_v * 180.0 / VDD;
+        return test_v * 360.0 / VDD;
     endfunction
 
     initial begin
@@ -56,7 +56,7 @@ module polar_pa_model_tb;
         expect_near("test after one time constant", test_reading(), 76.0 * (1.0 - $exp(-1.0)), 1.5);
         #(9.0 * TAU_NS);
         expect_near("test settled", test_reading(), 76.0, 0.01);
-        expect_near("test pin volts", test_v, VDD * 76.0 / 180.0, 1e-4);
+        expect_near("test pin volts", test_v, VDD * 76.0 / 360.0, 1e-4);
 
         // DRIVE PHASE STEP
         drive_phase_deg = 90.0;
