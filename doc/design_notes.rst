@@ -1276,3 +1276,125 @@ det_track at ss_hot now prints a tracking figure, 8.22 deg: its reading at 0.5 V
 from 113.5 to 100.5 deg, back within 20 deg of the XOR-input phase. That detector is
 marginal at ss_hot, as the open tracking row says. det_stability's hold_loop_peak_db at
 ss_cold, far below 0 dB with either solver, moved from -90 to -153 dB.
+
+Test-mode detector, third design
+--------------------------------
+
+The records of a whole CI run showed three causes of the open detector rows (design
+review, findings T1 to T10 and R1 to R5): the two limiter channels saw different
+waveforms from different sources, RFOUT's own harmonics moved the mean of its zero
+crossings by up to 4.6 deg at 0.5 V, and at 1.62 V the AOI22 XOR lost its pulses and
+the buffer slewed at 9 to 11 V/us. Every block of the detector was redesigned. Unless
+stated, the figures below are from single runs of ``signoff sim`` on the macro with
+the extracted core, without mismatch.
+
+Ladder
+~~~~~~
+
+det_ladder has three res_high_po and MIM sections, about 1 kohm and 55 fF, 2 kohm and
+27.5 fF, then 4 kohm and 4 fF plus the limiter's tap. The impedance doubles from one
+section to the next, so the three poles stay near f0 instead of splitting. The 1 kohm
+input loads RFOUT lightly (9.68 dBm at ss_hot against 9.77 dBm before) and makes
+RFOUT's 25 ohm and the replica's switches look alike. Applied to the recorded RFOUT of
+each corner, the ladder leaves a movement of the mean zero crossing of -0.04 (tt),
+-0.36 (ss_hot), -0.37 (ss_cold) and +0.24 deg (ff_cold) from 0.5 to 1.8 V, against
+1.63, 3.57, 3.38 and 1.72 deg without it. Its gain at f0 is 0.16 to 0.29, so at ss_hot
+the limiter sees about 0.044 V at the 0.5 V envelope, well under the 0.1 V we planned.
+
+The first ladder (1, 2 and 2.7 kohm, 65, 32 and 8 fF, a 40 fF tap) gave the limiter
+only 0.11 of RFOUT, because the limiter's input loaded its last node more than
+estimated. The tap was cut to 24 fF and the last MIM to 4 fF.
+
+Limiter
+~~~~~~~
+
+A DC-coupled chain behind the ladder carried the trip-point offsets of its stages to
+the output. A 7-stage chain of low-threshold inverters gave 55 to 66 % duty cycle in
+the macro and 22 to 95 % at the slow corners in a block bench, and its phase moved 23
+to 42 deg with amplitude. The second design's limiter behind the ladder read 47 to 91
+deg over the amplitude range with a 34 to 48 % duty cycle. A 5-stage DC-coupled
+chain gave 61 to 65 % duty cycle and 36 deg. Other variants (a 4.3 or 50 kohm
+feedback resistor, two more stages, a doubled first stage, a wider PMOS) were worse or
+erratic at the ss corners.
+
+The adopted limiter has a 24 fF tap into a small self-biased low-threshold input
+stage, and stages 2, 3, 4 and 6 are each AC-coupled and biased at their own trip point
+through about 10 kohm, so no stage passes its offset on. The low resistance keeps every
+stage wideband. Driven through the ladder from a 25 ohm sine of 0.25 to 1.4 V, its
+phase spans 7.5, 3.4, 5.4 and 6.8 deg (tt, ss_hot, ss_cold, ff_cold) and its duty cycle
+stays within 49.0 to 52.8 %.
+
+With the limiters on, the macro's operating point does not converge at ff_cold:
+gmin and source stepping fail, and the transient fallback ran for over 20 CPU minutes.
+The limiter alone converges there. Its outputs sit at mid-rail at DC, and so do the
+comparator's inputs and state nodes. Every transient bench therefore finds its
+operating point with the detector off and raises det_en by an edge, as the sequencer
+does. det_stability needs the limiters on at its operating point and converges at all
+four corners.
+
+Replica
+~~~~~~~
+
+The replica now drives its ladder directly from 64 um PMOS and 32 um NMOS pull-up and
+32 um pull-down switches, with no series resistor, so its output impedance is small
+against the ladder's 1 kohm. Four taper inverters between the enable gate and the
+phase split were needed: without them, at ss_hot the gate swung only 0 to 1.16 V, the
+pull-up's NMOS half never turned off, and the duty cycle was 65 to 82 %. The taper also
+moves the operating phase from about 70 to about 155 deg at tt. The NMOS half of the
+pull-up is a low-threshold device, so more of the rising edge at 1.8 V stays with it.
+
+The replica's phase against drv still moves with VENV: +0.18 (tt), -1.56 (ss_hot),
++1.49 (ss_cold) and -0.24 deg (ff_cold) from 0.5 to 1.8 V in a block bench, against
+0.3 deg planned. The low envelope is carried by the pull-up's NMOS half and the high
+one by its PMOS half, and the two turn on at instants that move apart with temperature
+in opposite directions at the two ss corners, so no fixed skew cancels both. Tried and
+not kept (block bench):
+
+- a 3 and 6 um pass gate in the phase split: the NMOS half turned on about 30 ps ahead
+  of the PMOS, 11 to 14 deg;
+- drivers slowed for a 50 % duty cycle: 1.6 deg;
+- a NOR-gated common final stage: too weak at the ss corners (0.02 of VENV);
+- the split fed straight from drv, inverted: duty cycle 13 to 28 % at ss_hot, since
+  drv swings only 0.1 to 1.55 V there with 150 ps edges;
+- an NMOS pull-up gate one stage ahead of the PMOS, with or without a cross-coupled
+  pair: -25 to +126 deg over the sizings tried, 7 to 41 % duty cycle at 0.5 V;
+- four against three stages, cross-coupled: 0.01 deg at tt but 3.0 deg at both ss
+  corners and an operating phase near 280 deg;
+- an inverter in place of the pass gate: 0 deg at tt, -9.5 deg at ss_hot;
+- an AC-coupled, self-biased first gate: not settled 9 ns after det_en.
+
+A series resistor after the switches was not tried, because a linear filter there
+shifts both envelope states alike and cannot remove the change.
+
+The operating phase (the reference's lag behind the signal at the comparator) is 153
+to 154 deg at tt, 197 to 203 at ss_hot, 213 at ss_cold and 110 to 112 deg at ff_cold.
+RFOUT lags drv by about 57 (tt), 89 (ss_hot), 84 (ss_cold) and 35 deg (ff_cold), and
+the replica's eight stages lag by 149 to 298 deg, so the span is about 100 deg. A
+replica fed from the final driver's output would track it better, but M1's Miller
+charge moves that node with VENV, which is part of the phase being read.
+
+Buffer
+~~~~~~
+
+det_buffer is a folded cascode with a class-AB output. The thick-oxide PMOS pair
+(bodies on their sources, 20 uA a side, 25 kohm between the sources to lower its
+transconductance) folds into 40 uA NMOS sinks and a cascoded PMOS mirror. A floating
+NMOS and PMOS pair holds the two output gates apart, and two diode stacks at 10 uA set
+the output's quiescent current at about 12 times that. A wide NMOS copy of the floating
+pair in the diode branch makes both branches see the same drain voltages. The 0.27 pF
+compensation capacitors (with 1.6 kohm) go to the cascode sources, not to the output
+gates, which puts the second pole above the output stage's gm/CL and leaves no slow
+pole-zero tail. The bias comes from a 115 kohm res_high_po into an NMOS diode (17 to
+22 uA over the corners). ROUTE goes through a level shifter with no static current;
+with ROUTE low every source is off and both output gates are clamped, so TEST floats.
+
+Attempts not kept:
+
+- Miller capacitors on the output gates: 66 to 69 deg at 7 to 12 MHz, and 26 mV left at
+  120 ns at ss_hot, set by the output pole with about 100 uA at the ss corners.
+- No copy of the floating pair in the diode branch: -3.06 mV of offset, since the two
+  cascode drains sat about 1.2 V apart. A full NMOS and PMOS copy: +0.5 to +1.0 mV.
+- The output PMOS at L = 1 um: the copy flipped state, -3 to -4.75 mV and 61 to 63 deg.
+- A slightly positive offset (+0.2 to +0.5 mV) latched the held node at 2.17 V through
+  the T-switch in det_stability at ff_cold. The offset is now 0.02 to 0.32 mV negative.
+- 0.29 pF compensation: 75.8 deg, but the settling at ss_hot stretched to 102 ns.

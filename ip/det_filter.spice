@@ -1,15 +1,19 @@
-* two-section RC filter from the XOR, with a T-switch into the hold capacitor
-.subckt det_filter in hold held test vdd vss
+* two-section RC filter from the comparator's two halves, with a T-switch into the hold capacitor
+.subckt det_filter rise fall hold held test vdd vss
+
+* SUMMING RESISTORS
+* 2 kohm each, so the node reads the mean of the two halves
+xrr rise f1 vss sky130_fd_pr__res_high_po w=2 l=11.35
+xrf fall f1 vss sky130_fd_pr__res_high_po w=2 l=11.35
 
 * FIRST SECTION
-* 3 kohm and 0.5 pF; the XOR drives the resistor directly
-xr1 in f1 vss sky130_fd_pr__res_high_po w=1 l=6.8
-xc1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* 4 pF against 1 kohm of the two resistors in parallel
+xc1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * SECOND SECTION
-* 1 kohm into 0.5 pF and, through the T-switch, the hold capacitor
-xr2 f1 f2 vss sky130_fd_pr__res_high_po w=1 l=2.15
-xc2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* about 630 ohm into 2 pF
+xr2 f1 f2 vss sky130_fd_pr__res_high_po w=1 l=0.8
+xc2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * HOLD CONTROL
 xph1 trk hold vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -33,6 +37,7 @@ xps3 mid trk test vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd
 xch held vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * estimated wire load
+cwf1 f1 vss 3f
 cwmid mid vss 2f
 cwheld held vss 3f
 .ends det_filter
