@@ -30,10 +30,10 @@ Block diagram
              (NAND2, taper)   (final driver, M1, M2,               (feed L, shunt MIM,   |
                 EN  |         VG2 divider + two replicas)           series C, traps)     |
                     |                                                                    |
-             det_replica (half bridge from VENV) --> det_limiter    det_limiter <--------+
-                                                     (reference)    (signal)
-                                                          +--> det_xor <--+
-                                                                  |
+             det_replica (half bridge from VENV)                                        |
+             det_ladder --> det_limiter (reference)    det_limiter (signal) <-- det_ladder <+
+                                    +--> det_xor (paired edges) <--+
+                                               |
              det_filter (two RC sections, T-switch on HOLD, 5 pF) --> det_buffer (VDDH) --> TEST
     SCLK SDI CSB RST_N --> pa_test_seq --> EN DET_EN HOLD ROUTE (through kit buffers)
 
@@ -198,11 +198,13 @@ advances on SCLK.
 Test mode
 ---------
 
-A test read measures the size of the phase between the output and the drive, as
-seen through the detector's two matched channels. The signal limiter takes a tap of
-RFOUT, the reference limiter takes a replica of the drive clock whose amplitude
-follows VENV, and the XOR of the two is filtered onto a hold capacitor and buffered
-onto TEST. The reading in degrees is V(TEST) x 180 / VDD. It carries a fixed offset
+A test read measures the phase between the output and the drive, as seen through
+the detector's two matched channels. The signal channel takes RFOUT through a
+three-pole RC ladder into a limiter, and the reference channel takes a replica of the
+drive clock, whose amplitude follows VENV, through an identical ladder and limiter. A
+paired-edge comparator reads the lag of the reference behind the signal on both edges,
+and its output is filtered onto a hold capacitor and buffered onto TEST. The reading
+in degrees is V(TEST) x 360 / VDD, and a lead of RFOUT raises it. It carries a fixed offset
 set by the two channels, so a test compares readings at two envelope levels, and the
 change of the reading follows the change of output phase (detector tracking row).
 
@@ -217,15 +219,51 @@ A read proceeds as follows:
 - Shift in mode 00 or 01 to end the read.
 
 The settle time must cover the detector start-up, so settle 0 (320 ns at 50 MHz) is
-enough wherever the start-up row is met. At ss_hot and ss_cold the CI run gave no
-start-up figure, because the reading was still moving at the end of the det_start
-run, and no settle count is shown to be enough there. Once held, the reading moves by
-no more than the hold droop row allows over 1 ms.
+enough wherever the start-up row is met (tt, ff_cold). At ss_hot the start-up took
+259 ns in the CI run of 80c53d1, and at ss_cold the reading was still moving at the end
+of the 350 ns det_start run, so no settle count is shown to be enough there. Once
+held, the reading moves by no more than the hold droop row allows over 1 ms.
 
 With the detector on, the output phase lies 1.2 to 1.5 deg lower than with it off,
 at every corner and almost equally at every envelope (model_check against pa_sweep in
 the CI runs of 2026-12-23, extracted core), so a test read sees the phase that the
 macro has in transmit mode, shifted by that offset.
+
+Triode against conventional cascode bias
+----------------------------------------
+
+The conventional bench forces VG2 to 1.5 V through 10 ohm, so that M2 saturates
+during conduction. From the CI run of 80c53d1 (extracted core, pa_sweep against
+conventional):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output at 1.8 V, triode / conventional (dBm)
+     - Amplitude error (dB)
+     - Phase spread (deg)
+   * - tt
+     - 11.35 / 6.29
+     - 0.28 / 3.43
+     - 2.32 / 3.61
+   * - ss_hot
+     - 9.68 / 3.41
+     - 0.47 / 4.79
+     - 3.93 / 6.61
+   * - ss_cold
+     - 11.07 / 4.71
+     - 0.20 / 4.96
+     - 2.81 / 2.28
+   * - ff_cold
+     - 12.32 / 8.47
+     - 0.44 / 2.41
+     - 2.05 / 7.30
+
+The triode bias buys 4 to 6 dB of output and keeps the amplitude within 0.5 dB of the
+envelope, where the conventional stage is 2.4 to 5.0 dB off. The over-capacitive drain
+already holds the phase, so the triode bias gains 1.3 to 5.3 deg of spread at three
+corners and loses 0.5 deg at ss_cold.
 
 Electrical characteristics
 --------------------------

@@ -1295,8 +1295,9 @@ det_ladder has three res_high_po and MIM sections, about 1 kohm and 55 fF, 2 koh
 27.5 fF, then 4 kohm and 4 fF plus the limiter's tap. The impedance doubles from one
 section to the next, so the three poles stay near f0 instead of splitting. The 1 kohm
 input loads RFOUT lightly (9.68 dBm at ss_hot against 9.77 dBm before) and makes
-RFOUT's 25 ohm and the replica's switches look alike. Applied to the recorded RFOUT of
-each corner, the ladder leaves a movement of the mean zero crossing of -0.04 (tt),
+RFOUT's 25 ohm and the replica's switches look alike. Applied to the RFOUT records of a
+pa_sweep run of each corner made before the ladder was added, the ladder's response at
+the first five harmonics (taken from a macro run) leaves a movement of the mean zero crossing of -0.04 (tt),
 -0.36 (ss_hot), -0.37 (ss_cold) and +0.24 deg (ff_cold) from 0.5 to 1.8 V, against
 1.63, 3.57, 3.38 and 1.72 deg without it. Its gain at f0 is 0.16 to 0.29, so at ss_hot
 the limiter sees about 0.044 V at the 0.5 V envelope, well under the 0.1 V we planned.
@@ -1373,6 +1374,54 @@ the replica's eight stages lag by 149 to 298 deg, so the span is about 100 deg. 
 replica fed from the final driver's output would track it better, but M1's Miller
 charge moves that node with VENV, which is part of the phase being read.
 
+Comparator
+~~~~~~~~~~
+
+A full-swing XOR at the carrier has about 100 ps for each pulse near 90 deg, two to
+three gate delays at ss_hot, which is where the AOI22 and eight transmission-gate XORs
+failed. We chose a paired-edge comparator working near 180 deg instead, because its
+outputs are high and low for about half a carrier period each. A current-mode XOR was
+not tried, since the limiters give single-ended rail-to-rail edges.
+
+det_xor has two halves with one state node each. In the rising half an edge of a
+pulls the node one way and the next edge of b pulls it back; the falling half does the
+same on the falling edges. Every edge forces its node, so there is no divider and no
+start state that outlives the first period, and the pairing does not depend on when
+det_en rises (det_blocks, four comparators released a quarter period apart, read within
+0.05 to 0.24 deg of each other). The law is V(TEST) = VDD x theta / 360, theta being
+the lag of the reference behind the signal from 0 to 360 deg, so the reading in degrees
+is V(TEST) x 360 / VDD. rfmeas, the model and the datasheet use this law, and a lead of
+RFOUT raises the reading.
+
+The first cut drove each state node from fixed-width NAND edge pulses of about 70 ps.
+It held a slope of 1.02 to 1.12 at tt and ss_hot but failed at ss_cold (slope 1.27 to
+1.30, offset change up to 12 deg), and its operating point hung at ff_cold with the
+inputs at mid-rail. Fixed windows could not serve every corner: a three-inverter
+window ran from 74 ps (ff_cold) to 146 ps (ss_cold), longer than the 142 ps gap at 125
+deg, and a one- or two-stage window did not flip the node at the slow corners.
+Cross-coupled latches took about 100 ps to regenerate at ss_cold. Low-threshold NMOS
+in the old pulse path left the state nodes unflipped at ss_cold.
+
+The adopted comparator is self-timed. Each pull is a two-device stack that the input
+edge opens and that a flag from the state node's own inverter closes once the node has
+flipped, so the pull lasts as long as the flip needs at each corner. The rising half is
+pulled low by a through an NMOS and high by b through a PMOS, and the falling half the
+other way round, so the one-stage skew and the NMOS against PMOS difference cancel in
+the sum of the halves. Weak pull-ups in place of keepers give one DC state with the
+limiters off. The rising output has five inversions and the falling one four, so the
+halves ripple at f0 in opposite phase. det_filter sums the halves through two 2 kohm
+res_high_po into 4 pF, then about 630 ohm into 2 pF, then the T-switch into the 5 pF
+hold capacitor.
+
+In det_blocks the comparator's local slope is 0.85 to 1.07 at tt, ss_cold and
+ff_cold, but 0.63 about 150 deg at ss_hot, where the reading is still settling through
+the first dwell. Its offset against its input phase moves 0.65 (tt), 0.72 (ss_hot),
+7.99 (ss_cold) and 1.19 deg (ff_cold) between the envelope states in the macro. At
+ss_cold the limiters' duty cycle moves from 45.5 to 49.5 % between the states, and the
+comparator still reads some property of the edges that we have not isolated. From 0 V
+the hold node is 2.3 to 3.4 deg short of final 80 ns after the inputs start (scratch
+bench of four channels at 180 deg), so the filter sets the start-up.
+
 Buffer
 ~~~~~~
 
@@ -1398,3 +1447,77 @@ Attempts not kept:
 - A slightly positive offset (+0.2 to +0.5 mV) latched the held node at 2.17 V through
   the T-switch in det_stability at ff_cold. The offset is now 0.02 to 0.32 mV negative.
 - 0.29 pF compensation: 75.8 deg, but the settling at ss_hot stretched to 102 ns.
+
+Benches of the third design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+det_blocks runs the macro with the detector on for 40 ns, the envelope at 0.5 V and
+then 1.8 V, so both channels see the corner's own RFOUT and replica, harmonics and all.
+It prints each channel's phase change, their difference, the limiters' duty cycles,
+the operating phase and the macro comparator's offset against its input phase in both
+states. Beside the macro, two channels driven from 25 ohm sines give the comparator's
+local slope from steps of 6 deg about 150, 180 and 210 deg, and four comparators,
+whose limiters are enabled a quarter period apart, give the pairing spread. det_step
+steps det_buffer from 0 to 1.2 V and back to 0.4 V into the tester load.
+
+det_track now finds its operating point with the detector off, raises det_en and ROUTE
+at 5 ns, and holds the first reading at 325 ns, after the sequencer's least settle time.
+The envelope steps to 1.8 V at 345 ns and the second reading is held at 405 ns; at tt
+the reading settled within 35 ns of the step. Its post script reads the run log and
+withholds the tracking figure if ngspice fell back to a transient operating point. A
+det_track run at tt took 154 s with a 10 ps step limit against 259 s with 5 ps, and the
+tracking figure moved by 0.08 deg; we kept 5 ps, since the row judges fractions of a
+degree. det_start runs 350 ns, so a start of up to about 290 ns prints its time.
+
+Where the third design stands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the CI run of 80c53d1 on a clean clone (extracted core):
+
+====================================  =======  =======  =======  =======
+Figure                                tt       ss_hot   ss_cold  ff_cold
+====================================  =======  =======  =======  =======
+det_blocks.channel_diff_deg           0.92     2.56     2.05     2.55
+det_blocks.xor_phase_deg              154.0    203.0    212.7    110.0
+det_blocks.limiter_duty_pct           53.5     47.4     45.5     53.3
+det_blocks.xor_slope                  0.85     0.63     0.88     0.89
+det_blocks.xor_offset_change_deg      0.65     0.72     7.99     1.19
+det_blocks.pairing_spread_deg         0.05     0.04     0.24     0.03
+det_step.step_settle_deg              0.003    0.061    0.026    0.000
+det_step.slew_vus                     44.4     39.0     39.1     50.6
+det_stability.phase_margin_deg        75.8     74.4     75.4     75.5
+det_hold.droop_deg                    0.0002   0.025    0.0005   0.004
+det_start.startup_ns                  112      259      none     81
+det_track.track_err_deg, worst        3.03     7.11     none     4.53
+polar_run.pm_err_deg                  2.16     3.64     none     1.99
+====================================  =======  =======  =======  =======
+
+det_track printed all 10 samples at tt and ff_cold, 7 at ss_hot and none at ss_cold.
+The buffer, the hold and the pairing are done. Tracking at tt is within 3 deg in 9 of
+10 samples, and start-up is met at tt and ff_cold. Three things hold the rest open:
+
+- The channels differ by 0.9 to 2.6 deg between the envelope states. About 0.2 to 1.6
+  deg is the replica's own phase moving with VENV; the rest is the limiter's amplitude
+  effect, which differs between a near-sine from RFOUT and a filtered square from the
+  replica, up to 2.8 deg at ff_cold.
+- The comparator's offset moves with the shape of its input edges, 8 deg at ss_cold,
+  where the limiters' duty cycle moves from 45.5 to 49.5 % between the states. Under
+  mismatch at ss_cold its readings lie 24 to 210 deg from its input phase.
+- The operating phase spans 110 (ff_cold) to 213 deg (ss_cold), and 110 deg lies below
+  the comparator's working range.
+
+These are the three recorded attempts of this design (first cut, replica rework,
+self-timed comparator); the rows stay in ``signoff/pending`` with their figures.
+
+CI time of the third design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of 80c53d1 on a clean clone took 3466 s on 8 cores, against 1527 s for
+the second design: 2310 s for the macro's rows and 1029 s for its faults. The third
+detector has more devices in every channel (seven limiter stages, a self-timed
+comparator with dummy halves, a folded-cascode buffer), and det_track now runs 420 ns
+against 330 ns, so a det_track run at tt took 259 s against 128 s. Its 40 samples are
+about 10,000 CPU seconds. The limiter fault's det_start at ss_cold ran longest in the
+faults phase. A 10 ps step limit would save about 40 % of det_track at a cost of about
+0.1 deg in the tracking figure; it was not adopted, and CI stays past the 30 minutes
+aimed at.

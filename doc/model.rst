@@ -39,7 +39,7 @@ The detector filter is one state :math:`s`, updated every ``STEP_NS``:
 
 where :math:`\rho_\mathrm{out}` is ``reading_deg``. The state therefore tracks the
 reading while DET_EN is asserted and decays toward 0 while it is not. It is frozen
-while HOLD is asserted. The TEST pin gives ``VDD`` x :math:`s` / 180 while ROUTE is
+while HOLD is asserted. The TEST pin gives ``VDD`` x :math:`s` / 360 while ROUTE is
 asserted, and is high impedance (``test_hiz`` asserted, ``test_v`` at 0) otherwise.
 
 .. list-table::

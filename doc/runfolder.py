@@ -202,7 +202,7 @@ def read_model(folder):
 # DETECTOR TRACKING
 
 def tracking_point(figures, where):
-    """Output phase change, reading change and the sign the XOR applies, from one
+    """Output phase change, reading change and the sign of the detector's law, from one
     det_track run. The sign is None when no track_err_deg was printed."""
     for name in ("phase_change_deg", "reading_0v5_deg", "reading_1v8_deg"):
         if name not in figures:
@@ -213,11 +213,9 @@ def tracking_point(figures, where):
     if error is None:
         return {"phase": phase, "reading": reading, "sign": None, "error": None}
 
-    # det_track prints the XOR-input phase as a size only, so the sign is the one
-    # that reproduces the printed error.
-    misfit = {sign: abs(abs(reading - sign * phase) - error) for sign in (1, -1)}
-    sign = min(misfit, key=misfit.get)
-    if misfit[sign] > 1e-3 * max(1.0, error):
-        raise RunError(f"{where}: track_err_deg {error:g} fits neither sign of the"
-                       f" phase change {phase:g} against the reading change {reading:g}")
-    return {"phase": phase, "reading": reading, "sign": sign, "error": error}
+    # The paired-edge detector reads the reference's lag, so a lead of RFOUT raises
+    # the reading, and the printed error must be the distance from that line.
+    if abs(abs(reading - phase) - error) > 1e-3 * max(1.0, error):
+        raise RunError(f"{where}: track_err_deg {error:g} does not fit the phase change"
+                       f" {phase:g} against the reading change {reading:g}")
+    return {"phase": phase, "reading": reading, "sign": 1, "error": error}

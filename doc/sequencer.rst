@@ -116,7 +116,7 @@ of SCLK and 1 ns after every reset, and every mismatch counts as a failure.
 - The envelope moves between 0.5 and 1.8 V at random, and the drive phase at every
   round. The envelope moves only while no read is settling, since the filter needs
   the count to follow a step.
-- After hold, the held reading (test_v x 180 / VDD) must stay within 0.5 deg of
+- After hold, the held reading (test_v x 360 / VDD) must stay within 0.5 deg of
   the model's reading at the hold instant, also after the envelope has moved.
 - While route is low, test_hiz must be 1, and while pa_en is low the model's
   output amplitude must be 0.

@@ -101,14 +101,12 @@ def test_garbled_model_fails(tmp_path, text, words):
 
 # DETECTOR TRACKING
 
-def test_tracking_sign_from_the_printed_error():
-    rising = {"phase_change_deg": 1.4, "reading_0v5_deg": 73.0, "reading_1v8_deg": 71.85,
-              "track_err_deg": 2.55}
-    point = runfolder.tracking_point(rising, "tt sample 1")
+def test_tracking_point_follows_the_law():
+    figures = {"phase_change_deg": 1.4, "reading_0v5_deg": 173.0, "reading_1v8_deg": 171.85,
+               "track_err_deg": 2.55}
+    point = runfolder.tracking_point(figures, "tt sample 1")
     assert point["sign"] == 1
     assert point["reading"] == pytest.approx(-1.15)
-    falling = dict(rising, track_err_deg=0.25)
-    assert runfolder.tracking_point(falling, "tt sample 1")["sign"] == -1
 
 
 def test_tracking_without_error_has_no_sign():
@@ -117,10 +115,12 @@ def test_tracking_without_error_has_no_sign():
     assert point["sign"] is None and point["reading"] == pytest.approx(9.4)
 
 
-def test_tracking_error_that_fits_no_sign_fails():
-    figures = {"phase_change_deg": 1.4, "reading_0v5_deg": 73.0, "reading_1v8_deg": 71.85,
-               "track_err_deg": 1.0}
-    with pytest.raises(RunError, match="fits neither sign"):
+@pytest.mark.parametrize("error", [1.0, 0.25])
+def test_tracking_error_that_does_not_fit_fails(error):
+    # 0.25 would fit a reading that falls as the phase rises, which this detector never does
+    figures = {"phase_change_deg": 1.4, "reading_0v5_deg": 173.0, "reading_1v8_deg": 171.85,
+               "track_err_deg": error}
+    with pytest.raises(RunError, match="does not fit"):
         runfolder.tracking_point(figures, "tt sample 1")
 
 

@@ -17,58 +17,82 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
           (NAND2, taper)   (final driver, M1, M2,               (feed L, shunt MIM,   |
              EN  |         VG2 divider + two replicas)           series C, traps)     |
                  |                                                                    |
-          det_replica (half bridge from VENV) --> det_limiter    det_limiter <--------+
-                                                  (reference)    (signal)
-                                                       +--> det_xor <--+
-                                                               |
+          det_replica (half bridge from VENV)                                        |
+          det_ladder --> det_limiter (reference)    det_limiter (signal) <-- det_ladder <+
+                                 +--> det_xor (paired edges) <--+
+                                            |
           det_filter (two RC sections, T-switch on HOLD, 5 pF) --> det_buffer (VDDH) --> TEST
  SCLK SDI CSB RST_N --> pa_test_seq --> EN DET_EN HOLD ROUTE (through kit buffers)
 ```
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of 836649d,
-the first commit that asks ngspice for its KLU solver (wall time 1527 s on 8 cores),
-over the corners tt, ss_hot, ss_cold and ff_cold. The same CI run with Sparse 1.3 (60cb46f,
-2433 s on the same machine) gave the same figures to the digits quoted here, but for
-one more ss_hot tracking sample (see the design notes, "CI past 30 minutes on a slower machine"). The core
-(final driver, M1, M2, VG2 bias) is drawn and extracted (capacitance only), and every
-bench of the macro simulates that extracted core with the other blocks from their
-schematics ("extracted core" below). The model rows compare the real-number model
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of 80c53d1
+(empty HOME, a read-only copy of shared/ beside it, 8 cores; wall time 3466 s, past the
+30 minutes aimed at, see the design notes, "CI time of the third design"), over the corners tt,
+ss_hot, ss_cold and ff_cold. The core (final driver, M1, M2, VG2 bias) is drawn and
+extracted (capacitance only), and every bench of the macro simulates that extracted
+core with the other blocks from their schematics ("extracted core" below). Benches of
+detector blocks alone run on schematics. The model rows compare the real-number model
 with a transistor run on the extracted core, and the sequencer rows come from Icarus
-and the stock OpenROAD flow. The drawn core's
-own sign-off (`signoff run signoff/pa_core.toml`) ends in SIGNOFF PASS: DRC with KLayout
-and Magic, LVS, extraction, core_de_1v8 at every corner and its planted strap fault. The
-macro's sign-off ends in SIGNOFF OPEN, with every miss listed in `signoff/pending`.
-The datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
+and the stock OpenROAD flow. The drawn core's own sign-off
+(`signoff run signoff/pa_core.toml`) ends in SIGNOFF PASS: DRC with KLayout and Magic,
+LVS, extraction, core_de_1v8 at every corner and its planted strap fault. The macro's
+sign-off ends in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The
+datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| Output power at 1.8 V | >= 8 dBm | 9.77 dBm (ss_hot) | extracted core | met |
-| Drain efficiency at 1.8 V | >= 30 % | 36.5 % (ff_cold) | extracted core | met |
-| Drain efficiency at 1.8 V, core alone (core_de_1v8) | >= 30 % | 36.5 % (ff_cold) | extracted core | met |
-| Drain efficiency at 0.5 V | >= 12 % | 22.8 % (ff_cold) | extracted core | met |
-| Phase spread 0.5 to 1.8 V | <= 10 deg | 4.08 deg (ss_hot) | extracted core | met |
-| Amplitude error | <= 1.5 dB | 0.45 dB (ss_hot) | extracted core | met |
-| M2 gate-drain peak | <= 5.5 V | 0.70 V (ss_cold) | extracted core | met |
-| Total power at 1.8 V, detector off | <= 60 mW at tt | 44.2 mW (tt) | extracted core | met |
-| Node X peak (our row) | <= 1.98 V | 1.89 V (ff_cold) | extracted core | met |
-| Polar run phase error, typical | <= 10 deg | 2.26 deg (tt) | extracted core | met |
-| Polar run phase error, corners | <= 10 deg | 2.05 deg at ff_cold; no value at ss_hot and ss_cold, where the test read fails its check | extracted core | open |
-| Detector tracking, 10 samples a corner | <= 3 deg | 2.55 to 5.90 deg at tt, 5.57 to 8.26 at ff_cold, up to 9.85 (ss_hot) and 12.2 (ss_cold) where printed | extracted core | open |
-| Detector start-up | <= 200 ns | 184.5 ns (tt), 129.3 ns (ff_cold); no value at ss_hot and ss_cold | extracted core | open |
-| Detector loops, least phase margin | >= 60 deg | 62.4 deg (tt) | schematic (detector blocks) | met |
-| Held reading droop over 1 ms (our row) | <= 0.3 deg | 0.0099 deg (ss_hot) | schematic (detector blocks) | met |
+| Output power at 1.8 V | >= 8 dBm | 9.68 dBm (ss_hot) | extracted core | met |
+| Drain efficiency at 1.8 V | >= 30 % | 35.7 % (ff_cold) | extracted core | met |
+| Drain efficiency at 0.5 V | >= 12 % | 22.3 % (ff_cold) | extracted core | met |
+| Phase spread 0.5 to 1.8 V | <= 10 deg | 3.93 deg (ss_hot) | extracted core | met |
+| Amplitude error | <= 1.5 dB | 0.47 dB (ss_hot) | extracted core | met |
+| M2 gate-drain peak | <= 5.5 V | 0.69 V (ss_cold) | extracted core | met |
+| Total power at 1.8 V, detector off | <= 60 mW at tt | 45.3 mW (tt) | extracted core | met |
+| Node X peak (our row) | <= 1.98 V | 1.90 V (ff_cold) | extracted core | met |
+| Polar run phase error, typical | <= 10 deg | 2.16 deg (tt) | extracted core | met |
+| Polar run phase error, corners | <= 10 deg | 3.64 deg at ss_hot; no value at ss_cold, where the test read fails its check | extracted core | open |
+| Detector tracking, 10 samples a corner | <= 3 deg | 0.05 to 3.03 deg at tt, 1.05 to 4.53 at ff_cold, 0.93 to 7.11 at ss_hot (7 printed); no value at ss_cold | extracted core | open |
+| Detector start-up | <= 200 ns | 112 ns (tt), 81 ns (ff_cold), 259 ns (ss_hot); no value at ss_cold | extracted core | open |
+| Detector loops, least phase margin | >= 60 deg | 74.4 deg (ss_hot) | extracted core and schematic blocks | met |
+| Held reading droop over 1 ms (our row) | <= 0.3 deg | 0.025 deg (ss_hot) | schematic (detector blocks) | met |
+| Channel difference, 0.5 to 1.8 V (our row) | <= 0.6 deg | 0.92 (tt) to 2.56 deg (ss_hot) | extracted core | open |
+| Limiter duty cycle (our row) | 47 to 53 % | 45.5 % (ss_cold), 53.5 % (tt) | extracted core | open |
+| Comparator local slope (our row) | 0.85 to 1.15 | 0.63 (ss_hot) | schematic (detector blocks) | open |
+| Comparator offset change (our row) | <= 0.3 deg | 0.65 (tt) to 7.99 deg (ss_cold) | extracted core | open |
+| Edge pairing over four enable instants (our row) | <= 0.5 deg | 0.24 deg (ss_cold) | schematic (detector blocks) | met |
+| Buffer error 120 ns after a 1.2 V step (our row) | <= 0.5 deg | 0.061 deg (ss_hot) | schematic (det_buffer) | met |
+| Buffer slew rate (our row) | >= 25 V/us | 39.0 V/us (ss_hot) | schematic (det_buffer) | met |
+| Buffer current from VDDH (our row) | <= 0.5 mA | 0.42 mA (ff_cold) | schematic (det_buffer) | met |
 | Envelope step settling (stretch) | <= 20 ns | 1.64 ns (tt) | extracted core | met |
-| Conventional cascode spread (recorded) | none | 3.85 deg at tt, 2.36 at ss_cold; no value at ss_hot and ff_cold | extracted core | recorded |
-| Model against transistors, phase | <= 2 deg | 0.171 deg (ff_cold) | model against the extracted core | met |
-| Model against transistors, amplitude | <= 0.5 dB | 0.042 dB (ss_cold) | model against the extracted core | met |
-| Phase spread that the model gives (our row) | <= 10 deg | 3.78 deg (ss_hot) | model against the extracted core | met |
-| Sequencer bench around the model, failures | 0 | 0 (2829 frames) | sequencer RTL in Icarus | met |
+| Conventional cascode spread (recorded) | none | 2.28 to 7.30 deg | extracted core | recorded |
+| Model against transistors, phase | <= 2 deg | 0.176 deg (ff_cold) | model against the extracted core | met |
+| Model against transistors, amplitude | <= 0.5 dB | 0.041 dB (ss_cold) | model against the extracted core | met |
+| Phase spread that the model gives (our row) | <= 10 deg | 4.00 deg (ss_hot) | model against the extracted core | met |
+| Sequencer bench around the model, failures | 0 | 0 | sequencer RTL in Icarus | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | sequencer RTL in Icarus | met |
 | Sequencer routing violations | 0 | 0 | stock OpenROAD flow, sky130hd | met |
 | Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 6.45 ns | stock OpenROAD flow, sky130hd | met |
 | Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.102 ns | stock OpenROAD flow, sky130hd | met |
+
+The detector is in its third design: matched channels behind identical RC ladders, a
+paired-edge comparator near 180 deg whose reading is V(TEST) x 360 / VDD, and a class-AB
+buffer. The buffer rows and the pairing row are met, and tracking at tt is within 3 deg
+in 9 of 10 samples. The channels still differ by up to 2.56 deg between the envelope
+states, the comparator's offset moves with the edges' shape, and at ss_cold the
+comparator reads far from its input phase under mismatch; the design notes record the
+attempts ("Test-mode detector, third design").
+
+What the triode bias buys over a conventional saturated cascode (VG2 forced to 1.5 V,
+the conventional bench against pa_sweep, same CI run, extracted core):
+
+| Corner | Output at 1.8 V, triode / conventional | Amplitude error | Phase spread |
+|---|---|---|---|
+| tt | 11.35 / 6.29 dBm | 0.28 / 3.43 dB | 2.32 / 3.61 deg |
+| ss_hot | 9.68 / 3.41 dBm | 0.47 / 4.79 dB | 3.93 / 6.61 deg |
+| ss_cold | 11.07 / 4.71 dBm | 0.20 / 4.96 dB | 2.81 / 2.28 deg |
+| ff_cold | 12.32 / 8.47 dBm | 0.44 / 2.41 dB | 2.05 / 7.30 deg |
 
 The four planted slips are caught by the sign-off: the M1 source strap (LVS of the core), the M2 bias tap
 (phase spread, and the model's spread through a second entry), the limiter's feedback
@@ -78,12 +102,13 @@ ss_hot and ss_cold.
 
 The load is a high-pass match (4.1 nH feed as its shunt arm, a 2.72 pF coupling MIM
 stack, series traps at 2f0 and 3f0), retuned so that the drain stays capacitive at every
-MIM corner. It holds the phase so well that the conventional cascode (VG2 forced to
-1.5 V) spreads only 3.85 deg at tt, against 2.09 to 4.08 deg with M2 in triode, while it
-loses 5 dB of output (6.44 dBm at tt). The stage is still hard-switched: M1 turns on at
-80 to 98 % of the drain peak. At 1.8 V, H2 at RFOUT is -28.6 dBc at tt and -17.4 dBc at
-ff_cold, and the feedthrough at VENV = 0 reads -20.2 to -23.5 dB of the 0.5 V output
-against a -35 dB budget (a diagnostic while the spread holds).
+MIM corner. It holds the phase so well that the conventional cascode spreads only 2.3 to
+7.3 deg, while it loses 4 to 6 dB of output and tracks the envelope within 2.4 to 5.0 dB
+only. The stage is still hard-switched: M1 turns on at 81 to 98 % of the drain peak. At
+1.8 V, H2 at RFOUT is -28.5 dBc at tt and -17.3 dBc at ff_cold; at 0.5 V it rises to
+-21.5 dBc (tt) and -12.0 dBc (ss_cold). The feedthrough at VENV = 0 reads -20.3 to
+-23.5 dB of the 0.5 V output against a -35 dB budget (a diagnostic while the spread
+holds).
 
 ![Phase and output power against envelope](doc/pa_sweep.png)
 
