@@ -224,9 +224,9 @@ enough wherever the start-up row is met (tt, ff_cold). At ss_hot the start-up to
 of the 350 ns det_start run, so no settle count is shown to be enough there. Once
 held, the reading moves by no more than the hold droop row allows over 1 ms.
 
-With the detector on, the output phase lies 1.2 to 1.5 deg lower than with it off,
-at every corner and almost equally at every envelope (model_check against pa_sweep in
-the CI runs of 2026-12-23, extracted core), so a test read sees the phase that the
+With the detector on, the output phase lies 1.16 to 1.49 deg lower than with it off,
+at every corner and almost equally at 0.5 and 1.8 V (model_check against pa_sweep in
+the CI run of 80c53d1, extracted core), so a test read sees the phase that the
 macro has in transmit mode, shifted by that offset.
 
 Triode against conventional cascode bias
