@@ -299,3 +299,112 @@ fail start-up the way the locked ss corners do: the test reading is still moving
 before the end of det_start, and at ss_hot_rc_low it also lies 20.1 deg from the
 XOR-input phase. This is the open slow-supply problem of the detector, listed with the
 detector's rows in the pending file.
+
+Third detector design
+---------------------
+
+``make crossings`` was run once more on the third detector design (the netlists of
+80c53d1, extracted core, the same four crossings), with the detector's block rows of
+det_blocks and det_step added. The sign-off of the crossings ends in SIGNOFF FAIL, since
+its rows have no pending list; every miss is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - pout_1v8 (dBm)
+     - 11.95
+     - 10.62
+     - 9.71
+     - 12.34
+   * - de_1v8 (%)
+     - 36.4
+     - 37.9
+     - 39.2
+     - 35.0
+   * - de_0v5 (%)
+     - 24.5
+     - 23.9
+     - 26.1
+     - 24.3
+   * - phase_spread (deg)
+     - 2.94
+     - 5.17
+     - 6.85
+     - 3.27
+   * - amplitude_tracking (dB)
+     - 0.24
+     - 0.23
+     - 0.28
+     - 0.24
+   * - node_x_peak (V)
+     - 1.81
+     - 1.57
+     - 1.54
+     - 1.81
+   * - detector_startup (ns)
+     - 126.4
+     - 95.3
+     - none (fails)
+     - 129.8
+   * - detector_stability (deg)
+     - 80.6
+     - 65.4
+     - 60.6
+     - 81.9
+   * - hold_droop (deg)
+     - 0.0012
+     - 0.031
+     - 0.032
+     - 0.0028
+   * - channel_match (deg)
+     - 1.48 (fails)
+     - 0.86 (fails)
+     - 2.51 (fails)
+     - 1.92 (fails)
+   * - limiter_duty (%)
+     - 53.6 (fails)
+     - 53.3 (fails)
+     - 48.0
+     - 53.5 (fails)
+   * - comparator_slope
+     - 0.85
+     - 0.76 (fails)
+     - 1.24 (fails)
+     - 0.89
+   * - comparator_offset (deg)
+     - 0.82 (fails)
+     - 0.25
+     - 44.6 (fails)
+     - 1.15 (fails)
+   * - edge_pairing (deg)
+     - 0.064
+     - 0.047
+     - 0.23
+     - 0.094
+   * - buffer_step (deg)
+     - 0.027
+     - 0.000
+     - 0.001
+     - 0.043
+   * - buffer_slew (V/us)
+     - 39.1
+     - 49.1
+     - 50.7
+     - 37.1
+   * - buffer_supply (mA)
+     - 0.30
+     - 0.30
+     - 0.27
+     - 0.33
+
+The power path, detector_stability, hold_droop and the buffer rows hold at every
+crossing. detector_stability keeps only 0.6 deg of margin at ss_hot_rc_low (60.6 deg),
+where the limiter's self-bias loops have the least. detector_startup gives no figure at
+ss_hot_rc_low: the reading ends 72.6 deg from the phase at the comparator's inputs, the
+comparator's failure seen at ss_cold in CI. The detector's block rows miss as at the
+locked corners, and the comparator's offset moves 44.6 deg at ss_hot_rc_low.
