@@ -20,16 +20,10 @@ def parse_arguments(argv):
 
 def reading_at(data, start_ns, stop_ns):
     """Mean test-pin reading in degrees over a span, from the simulator points."""
-    time = data["time"]
-    if start_ns * 1e-9 < time[0] or stop_ns * 1e-9 > time[-1]:
-        raise MeasurementError(
-            f"span {start_ns:g} to {stop_ns:g} ns lies outside the data"
-            f" ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
-    grid = np.linspace(start_ns, stop_ns, 201) * 1e-9
-    supply = np.mean(np.interp(grid, time, data["vdd"]))
+    supply = rfmeas.span_mean(data, "vdd", start_ns, stop_ns)
     if supply <= 0:
         raise MeasurementError(f"supply {supply:g} V is not positive")
-    return float(rfmeas.volts_to_deg(np.mean(np.interp(grid, time, data["test"])), supply))
+    return float(rfmeas.volts_to_deg(rfmeas.span_mean(data, "test", start_ns, stop_ns), supply))
 
 
 def measure(data):
@@ -49,12 +43,8 @@ def measure(data):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-
-    def read():
-        return rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_hold.dat"), COLUMNS)
-
-    return rfmeas.report("det_hold_post", read, measure)
+    return rfmeas.run_record("det_hold_post", "det_hold.dat", COLUMNS, measure,
+                             parse_arguments(argv))
 
 
 if __name__ == "__main__":

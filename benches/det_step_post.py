@@ -22,15 +22,6 @@ def parse_arguments(argv):
     return rfmeas.record_parser("det_step").parse_args(argv)
 
 
-def span_mean(data, name, start_ns, stop_ns):
-    time = data["time"]
-    if start_ns * 1e-9 < time[0] or stop_ns * 1e-9 > time[-1]:
-        raise MeasurementError(f"span {start_ns:g} to {stop_ns:g} ns lies outside the data"
-                               f" ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
-    grid = np.linspace(start_ns, stop_ns, 201) * 1e-9
-    return float(np.mean(np.interp(grid, time, data[name])))
-
-
 def peak_slew(time, signal, start_ns, end_ns):
     """Steepest mean slope over any SLEW_SPAN_NS inside the span, in V/us."""
     grid = np.arange(start_ns, end_ns, 0.05) * 1e-9
@@ -44,9 +35,9 @@ def peak_slew(time, signal, start_ns, end_ns):
 
 def measure_step(data, start_ns, end_ns):
     time, test = data["time"], data["test"]
-    supply = span_mean(data, "vdd", end_ns - FINAL_NS, end_ns)
-    initial = span_mean(data, "test", start_ns - BEFORE_NS, start_ns)
-    final = span_mean(data, "test", end_ns - FINAL_NS, end_ns)
+    supply = rfmeas.span_mean(data, "vdd", end_ns - FINAL_NS, end_ns)
+    initial = rfmeas.span_mean(data, "test", start_ns - BEFORE_NS, start_ns)
+    final = rfmeas.span_mean(data, "test", end_ns - FINAL_NS, end_ns)
     excursion = final - initial
     if abs(excursion) < 0.1:
         raise MeasurementError(f"the output moves only {excursion * 1e3:.1f} mV in the step"
@@ -59,7 +50,6 @@ def measure_step(data, start_ns, end_ns):
     return {
         "slew": peak_slew(time, test, start_ns, end_ns),
         "settle": float(rfmeas.volts_to_deg(error, supply)),
-        "final": final,
     }
 
 
@@ -72,17 +62,13 @@ def measure(data):
         "slew_up_vus": up["slew"],
         "slew_down_vus": down["slew"],
         "slew_vus": min(up["slew"], down["slew"]),
-        "iddh_ma": 1e3 * span_mean(data, "iddh", STEPS["up"][1] - FINAL_NS, STEPS["up"][1]),
+        "iddh_ma": 1e3 * rfmeas.span_mean(data, "iddh", STEPS["up"][1] - FINAL_NS, STEPS["up"][1]),
     }, []
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-
-    def read():
-        return rfmeas.read_wrdata(rfmeas.data_path(arguments.data, "det_step.dat"), COLUMNS)
-
-    return rfmeas.report("det_step_post", read, measure)
+    return rfmeas.run_record("det_step_post", "det_step.dat", COLUMNS, measure,
+                             parse_arguments(argv))
 
 
 if __name__ == "__main__":

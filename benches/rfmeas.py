@@ -163,6 +163,17 @@ def window_values(time, signal, start, periods, f0=F0):
     return np.concatenate([ends, signal[inside]])
 
 
+def span_mean(data, name, start_ns, stop_ns):
+    """Mean of a column over a span in ns that need not hold whole carrier periods."""
+    time = data["time"]
+    if start_ns * 1e-9 < time[0] or stop_ns * 1e-9 > time[-1]:
+        raise MeasurementError(
+            f"span {start_ns:g} to {stop_ns:g} ns lies outside the data"
+            f" ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    grid = np.linspace(start_ns, stop_ns, 201) * 1e-9
+    return float(np.mean(np.interp(grid, time, data[name])))
+
+
 def window_mean(time, signal, start, periods, f0=F0):
     grid = window_grid(time, start, periods, f0)
     return float(np.mean(np.interp(grid, time, signal)))
@@ -363,6 +374,13 @@ def report(script, read, measure):
     for line in lines:
         print(line)
     return 0
+
+
+def run_record(script, file_name, columns, measure, arguments):
+    """report() for a bench whose only option is its record."""
+    return report(script,
+                  lambda: read_wrdata(data_path(arguments.data, file_name), columns),
+                  measure)
 
 
 def run_post(script, file_name, columns, measure, arguments):
