@@ -3,6 +3,7 @@
 .include $ROOT/ip/pa_load.spice
 .include $ROOT/ip/ind_q10.spice
 .include $ROOT/ip/det_replica.spice
+.include $ROOT/ip/det_pad.spice
 .include $ROOT/ip/det_ladder.spice
 .include $ROOT/ip/det_limiter.spice
 .include $ROOT/ip/det_xor.spice

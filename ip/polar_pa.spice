@@ -8,7 +8,8 @@ xload drain venv rfout vss pa_load
 
 * TEST-MODE DETECTOR
 xrep drv venv det_en rep vdd vss det_replica
-xladsig rfout sigtap vss det_ladder
+xpad rfout padded vss det_pad
+xladsig padded sigtap vss det_ladder
 xladref rep reftap vss det_ladder
 xlimsig sigtap sig det_en vdd vss det_limiter
 xlimref reftap ref det_en vdd vss det_limiter
