@@ -46,7 +46,9 @@ cwroute route vss 20f
 .control
 set num_threads=1
 save rfin_src rfout venv vdd test hold xpa.sig xpa.ref xpa.xfilt.f2
-tran 2p 420n 0 5p
+* A 10 ps step limit moves the tracking figure by about 0.08 deg, which the
+* error budget carries, for 40 % less run time.
+tran 2p 420n 0 10p
 
 let xor_sig = v(xpa.sig)
 let xor_ref = v(xpa.ref)

@@ -49,8 +49,11 @@ def measure_state(data, level, phase_end, read_end, expect_amp_1v8):
 
     reading = rfmeas.reading_deg(time, data["test"], data["vdd"], window_start(read_end),
                                  WINDOW_PERIODS)
+    duty = {name: rfmeas.duty_pct(time, data[f"xor_{name}"], data["vdd"], start, WINDOW_PERIODS)
+            for name in ("sig", "ref")}
     return {
         "level": level,
+        "duty": duty,
         "phase": rfmeas.phase_deg(output, drive),
         "detector_phase": rfmeas.detector_phase_deg(signal, reference),
         "reading": reading,
@@ -80,6 +83,9 @@ def measure(data, arguments):
         "phase_change_deg": phase_change,
         "ripple_deg": max(low["ripple"], high["ripple"]),
     }
+    for tag, state in (("0v5", low), ("1v8", high)):
+        for name, value in state["duty"].items():
+            figures[f"duty_{name}_{tag}_pct"] = value
     notes = [f"{state['level']:g} V window: {state['note']}" for state in (low, high)
              if state["note"]]
     fallback = operating_point_note(rfmeas.data_path(arguments.log, "run.log"))

@@ -179,6 +179,13 @@ def window_mean(time, signal, start, periods, f0=F0):
     return float(np.mean(np.interp(grid, time, signal)))
 
 
+def duty_pct(time, signal, supply, start, periods, f0=F0):
+    """Share of the window, in %, that a logic signal spends above half its supply."""
+    grid = window_grid(time, start, periods, f0)
+    level = 0.5 * window_mean(time, supply, start, periods, f0)
+    return float(np.mean(np.interp(grid, time, signal) > level) * 100.0)
+
+
 def window_peak(time, signal, start, periods, f0=F0):
     return float(np.max(window_values(time, signal, start, periods, f0)))
 

@@ -21,8 +21,14 @@ def grid(stop):
 
 # DET_TRACK
 
+def limited(angle, duty):
+    """A limiter's output, high for the share duty of each period."""
+    return VDD / 2 * (1 + np.tanh(4.8 * (np.sin(angle) - math.cos(math.pi * duty))))
+
+
 def write_track(path, phases=(-90.0, -85.0), readings=(175.0, 181.0), detector_phase=180.0,
-                ripples=(0.05, 0.02), gain_db=0.0, log="Transient analysis started\n"):
+                ripples=(0.05, 0.02), gain_db=0.0, duties=(0.5, 0.5),
+                log="Transient analysis started\n"):
     time = grid(420e-9)
     high = time >= 346e-9
     level = np.where(high, 1.8, 0.5)
@@ -40,8 +46,8 @@ def write_track(path, phases=(-90.0, -85.0), readings=(175.0, 181.0), detector_p
         "vdd": np.full_like(time, VDD),
         "test": reading,
         "hold": np.zeros_like(time),
-        "xor_sig": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time + output))),
-        "xor_ref": VDD / 2 * (1 + np.tanh(4.8 * np.sin(OMEGA * time + reference))),
+        "xor_sig": limited(OMEGA * time + output, duties[0]),
+        "xor_ref": limited(OMEGA * time + reference, duties[1]),
         "filter": filtered,
     }
     if log is not None:
@@ -76,6 +82,14 @@ def test_detector_phase_past_180(tmp_path):
     _, figures = run_track(path)
     assert figures["xor_phase_deg"] == pytest.approx(215.0, abs=0.2)
     assert figures["track_err_deg"] == pytest.approx(1.5, abs=0.2)
+
+
+@pytest.mark.parametrize("duties", [(0.42, 0.55), (0.55, 0.42)])
+def test_duty_of_each_limiter(tmp_path, duties):
+    _, figures = run_track(write_track(tmp_path / "det_track.dat", duties=duties))
+    for tag in ("0v5", "1v8"):
+        assert figures[f"duty_sig_{tag}_pct"] == pytest.approx(100 * duties[0], abs=0.6)
+        assert figures[f"duty_ref_{tag}_pct"] == pytest.approx(100 * duties[1], abs=0.6)
 
 
 @pytest.mark.parametrize("ripples", [(0.05, 0.02), (0.02, 0.05)])

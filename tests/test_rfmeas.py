@@ -242,3 +242,13 @@ def test_detector_reads_the_reference_lag(lead, reads):
     signal = np.exp(1j * np.radians(lead + 10.0))
     reference = np.exp(1j * np.radians(10.0))
     assert rfmeas.detector_phase_deg(signal, reference) == pytest.approx(reads, abs=1e-9)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.5, 0.62])
+def test_duty_of_a_square(duty):
+    time = np.linspace(0.0, 20 / rfmeas.F0, 20001)
+    phase = (time * rfmeas.F0) % 1.0
+    signal = np.where(phase < duty, 1.8, 0.0)
+    supply = np.full_like(time, 1.8)
+    assert rfmeas.duty_pct(time, signal, supply, 2 / rfmeas.F0, 12) == pytest.approx(
+        100 * duty, abs=0.3)
