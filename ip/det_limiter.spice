@@ -106,8 +106,9 @@ xp8 x2 x vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=6 nf=2 ad=0.87 as=1.74 pd=
 xn8 x2 x vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2.2 nf=1 ad=0.638 as=0.638 pd=5.78 ps=5.78
 
 * OUTPUT STAGE
-* Drives the comparator's input chain, about 40 fF. The narrower NMOS centres the duty cycle, which is lowest at the cold
-* corners and about 5 % higher at ss_hot.
+* Drives the comparator's input chain, about 40 fF. The narrower NMOS centres
+* the duty cycle, which is lowest at the cold corners and about 5 % higher at
+* ss_hot.
 xp9 out x2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xn9 out x2 vss vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
