@@ -766,3 +766,96 @@ the comparator compared sines of changing amplitude (8 deg of offset change at s
 the replica's two pull-up halves switched at thresholds that move with VENV (+1.63 deg
 at ss_cold), and its eight gates spread the operating phase from 110 to 213 deg. The CI
 run of 80c53d1 read 0.05 to 7.11 deg of tracking and took 3466 s.
+Test-mode detector, fourth design
+---------------------------------
+
+The fourth design replaces the limiter, keeps the third design's replica, ladder,
+comparator, filter, hold and buffer, and puts a pad in front of the RFOUT ladder. Unless
+stated, the figures below are single runs of ``signoff sim`` on the macro with the
+extracted core and without mismatch, and the block figures come from scratch benches of
+25 ohm sines through the pad, the ladder and the limiter into a comparator input, at 14
+to 20 amplitudes.
+
+Limiter
+~~~~~~~
+
+det_limiter is a chain of six identical current-mode stages. Each has a low-threshold
+NMOS pair (4/0.15 um), 2.4 kohm res_high_po loads and a 0.29 mA tail mirrored from one
+res_high_po reference, so every stage has the same load and bias at every amplitude.
+The ladder's node drives one gate through 18 fF and the other gate sees an equal MIM to
+ground, with 18 fF shunt MIMs on both, so there is no systematic offset and the first
+stage is not yet limiting at 0.6 V. The chain is AC-coupled after stages 2 and 4, so no
+pair offset is amplified by more than two stages of DC gain. One side of the last stage
+is AC-coupled into a self-biased low-threshold inverter, whose loop det_stability reads
+through the same probe pair as before, and two inverters drive the comparator.
+
+- First attempt: 3.4 kohm loads at 0.19 mA. It limited from 20 mV at every corner (0.96
+  to 0.99 of a square) with 47.5 to 52.4 % duty cycle, but its slope was 0.70 (ss_hot)
+  and 0.62 deg/dB (ss_cold), because each stage's lag falls by a few degrees from linear
+  to limiting and a stage gave only about 8 dB. Recovery from a 0.7 V step at the ladder
+  input took 9.5 ns at ss_hot.
+- Second attempt (adopted): wider-band stages at the same swing (2.4 kohm, 0.29 mA) and
+  shorter coupling and input time constants. Slope 0.22, 0.47, 0.40 and -0.09 deg/dB
+  and a 2 dB change difference of 0.19, 0.31, 0.23 and 0.38 deg (tt, ss_hot, ss_cold,
+  ff_cold), 1.46 to 2.65 mA a limiter. More stages made the slope worse (seven and eight
+  stages were tried), and shorter couplings, whose lead fades as the input squares up,
+  over-correct at ff_cold, where R and C are low. Recovery from the 0.7 V step is 3.4 ns
+  at tt and 6.6 ns at ss_hot, past 5 ns, and at ff_cold the phase is not monotonic (a
+  2.3 deg rise to about 50 mV, then 3.5 deg down to 0.56 V). Under mismatch (three seeds)
+  the duty cycle at ss_cold spans 45.7 to 49.5 %.
+
+The 20-dwell characterisation bench was a scratch bench and is not part of the project.
+det_blocks measures the same curve in the macro's own run (see Benches below).
+
+Replica
+~~~~~~~
+
+Two replicas timed by 1.8 V gates alone were built and are not adopted. Both steer a
+current that follows VENV through an NMOS pair into 1.03 kohm res_high_po loads, behind
+cascodes that cut off at VENV = 0, with dummies from the opposite phase for the gate
+charge, and an attenuating pad (2.08 kohm series, 2.02 kohm shunt) in front of the RFOUT
+ladder. Their feedthrough at VENV = 0 was 0.25 to 0.6 %, as planned.
+
+- First attempt: the tail current mirrored twice from a loop that holds 0.19 VENV across
+  3.6 kohm, three gates from the predriver output. The phase moved +1.37, +2.52, +0.40
+  and +2.83 deg between the states (tt, ss_hot, ss_cold, ff_cold), the amplitude ratio was
+  2.8 to 3.8 because the mirrors compress as the tail node moves, the operating phase was
+  218 to 250 deg, and at ss the 0.5 V state had not settled 15 ns after the enable.
+- Second attempt: the loop's own device is the tail, two gates from the predriver
+  output, and the ladder's first resistor replaced by the source's own 1 kohm. The
+  operating phase came to 176 to 197 deg and the feedthrough at ss to 0.25 %, but the
+  phase moved -7.0 deg at ss_hot and -2.8 deg at ss_cold, because the two-gate split does
+  not finish its swings at 1.62 V and the tail recovers from each crossing at a rate set
+  by its current. The amplifier's offset of a few mV against a 68 mV sense level set
+  either the ratio (up to 4.25) or the feedthrough (up to 2.5 % at ff_cold), and without
+  the ladder's first resistor the harmonics moved the mean crossing 0.66 (ss_cold) and
+  1.49 deg (ff_cold).
+
+The third design's replica stays, with a 15 ohm pad (res_high_po, w=40, l=0.5) that
+brings RFOUT's 25 ohm up to the replica's switches. Its own phase still moves with VENV,
+so the replica rows stay open (see the table below).
+
+Operating phase and the pad
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the new limiters and the third design's replica, the comparator's reading follows its
+input phase's change within 0.2 deg at every corner, but at ss_cold it reads about 23 deg
+below that phase, and the benches withhold a reading more than 20 deg off. The offset grows
+with the operating phase, which the replica's eight gates put at 212 deg there. Three
+ways to bring it down were run (det_track, no mismatch):
+
+- A 15 ohm pad, which matches RFOUT's 25 ohm to the replica's switches: operating phase
+  153 (tt), 201 (ss_hot), 212 (ss_cold) and 110 deg (ff_cold), tracking 0.43, 0.83 and
+  1.25 deg, and no figure at ss_cold.
+- Two of the replica's four taper inverters removed: 108, 126 to 135, 146 and 75 deg, and
+  0.25 (tt), 0.24 (ss_cold) and 0.03 deg (ff_cold), but at ss_hot the weaker drive lets the
+  replica's phase move with VENV, so the comparator's input phase moved 9.1 deg for 3.5 deg
+  of RFOUT (3.80 deg of error). Not kept.
+- A 0.7 kohm pad (adopted), which delays the signal ladder by more at the slow corners,
+  where R and C are high: 142, 183 to 189, 199 to 200 and 99 deg, tracking 0.31 (tt),
+  1.28 (ss_hot), 1.17 (ss_cold) and 0.56 deg (ff_cold), with the ss_cold reading 15 deg
+  below its input phase.
+
+The pad therefore no longer makes the two ladders alike, as the plan had it. The
+operating_phase row stays open at tt and ff_cold. The real fix is a replica timed by fewer
+gates, which the two attempts above did not reach.

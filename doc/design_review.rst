@@ -421,3 +421,122 @@ is still missed, the last column says so and the miss stands in ``signoff/pendin
      - minor
      - The PA rows are run with the ladders and replica in place.
      - pa_sweep and core_sweep at every corner on the extracted core.
+
+Review of the detector's third design
+-------------------------------------
+
+The landing of the third detector design was read from a whole CI run on a clean clone and
+from scratch runs of its channels (U1 to U6). The fourth design's plan was then given with
+the specification to one reviewer with no part in it, whose hand calculations are S1 to S5
+and n1 to n5. Where a row is still missed, the last column says so and the miss stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The inverter limiter's phase against its input amplitude has a hump (tt: +15.5 deg
+       from 18 mV to 0.2 V, then -3.7 deg to 0.41 V), so two channels 2 dB apart, both
+       stepped 3.6x, differ by 3.3 to 4.1 deg.
+     - serious
+     - A limiter of identical current-mode stages whose phase is close to a straight line
+       in log-amplitude.
+     - det_blocks rows limiter_channel_diff (``limiter_2db_diff_deg``), limiter_slope and
+       channel_match at every corner.
+   * - U2
+     - At the ss corners the limiter never limits (output fundamental 0.10 to 0.79 V
+       against 1.03 V for a square), so the comparator compares sines of changing
+       amplitude and its offset moves 8 deg at ss_cold.
+     - serious
+     - The limiter limits fully from 20 mV at every corner.
+     - det_blocks rows limiter_floor (``limiter_20mv_fraction``) and comparator_offset.
+   * - U3
+     - The replica's phase moves +1.63 deg at ss_cold between the states, because the two
+       halves of its pull-up switch at thresholds that move with VENV.
+     - serious
+     - Edges timed by 1.8 V gates only, a linear path from VENV.
+     - det_blocks row replica_phase (``replica_change_deg``).
+   * - U4
+     - Ruled out as causes of U1, each within 0.6 deg at ff_cold: the comparator's
+       loading, the supply, the reference's DC level, harmonics of -20 to -29 dBc.
+     - note
+     - none
+     - The scratch runs of that reading.
+   * - U5
+     - CI took 2777 to 3817 s against the 30 minutes aimed at.
+     - minor
+     - det_track at a 10 ps step; the limiter fault aims at det_blocks.
+     - The README records the wall time of the final CI run.
+   * - U6
+     - Six ideal-tail current-mode stages limit only from about 80 mV at ss_hot, and their
+       input stage moves the ladder's last node up to 1.6 deg.
+     - note
+     - More gain than six such stages; the limiter rows are taken from the ladder's input,
+       so the input stage's loading counts.
+     - det_blocks limiter rows.
+   * - S1
+     - A plain NMOS shunt at the foot of a divider from VENV puts 4 to 9 % of the 0.5 V
+       fundamental on the output as gate charge, in quadrature.
+     - serious
+     - The gate charge is kept off the output by construction.
+     - det_blocks row replica_feedthrough (``replica_feedthrough_pct``).
+   * - S2
+     - A replica within 1 mA has a source of 0.44 to 0.85 kohm against RFOUT's 25 ohm, so
+       the ladders' gains and lags differ and the channels sit 2.7 to 4.5 dB apart.
+     - serious
+     - det_pad in front of the RFOUT ladder, equal to the replica's source resistance.
+     - det_blocks rows channel_match and limiter_channel_diff.
+   * - S3
+     - RFOUT steps 3.46x to 3.77x against the replica's 3.6x, which a steep limiter turns
+       into 0.25 to 0.68 deg.
+     - serious
+     - A slope of at most 0.5 deg/dB, measured at the corner's own RFOUT ratio.
+     - det_blocks row limiter_slope (``limiter_slope_deg_db``).
+   * - S4
+     - A current-mode input pair changes its capacitance by about 2 fF between linear and
+       switched, 0.5 to 0.8 deg on the ladder's last node.
+     - serious
+     - The input pair sees the ladder through a series MIM with equal shunt MIMs on both
+       gates; the limiter rows are taken from the pad's input.
+     - det_blocks row limiter_channel_diff.
+   * - S5
+     - det_track's 40 runs alone take at least 1,250 s of wall time.
+     - serious
+     - 10 ps step limit; one run of the new design timed before the stage count was fixed.
+     - README wall time; design notes, "Test-mode detector, fourth design".
+   * - n1
+     - The channel line of the budget was 0.7 deg against a 0.6 deg row.
+     - minor
+     - Replica 0.2 plus limiters 0.4.
+     - det_blocks rows replica_phase, limiter_channel_diff and channel_match.
+   * - n2
+     - The replica switch's drain junction swings with VENV, about 1.8 deg through
+       0.85 kohm.
+     - minor
+     - Devices on the replica's output stay small against the node.
+     - det_blocks row replica_phase.
+   * - n3
+     - The duty row is judged without mismatch, and an offset of one sigma moves the duty
+       cycle about 4 %.
+     - minor
+     - det_track prints each limiter's duty cycle at both states for every seed.
+     - det_track ``duty_sig_0v5_pct`` and its three siblings, 10 samples at every corner.
+   * - n4
+     - The replica's mean steps with the envelope while RFOUT's stays at 0 V.
+     - minor
+     - The limiter's input is AC-coupled with about 0.2 ns. A 0.7 V step at the ladder
+       input is recovered within 3.4 ns at tt but 6.6 ns at ss_hot (limiter bench, not
+       a row).
+     - det_track at every corner (the 1.8 V reading is held 60 ns after the step).
+   * - n5
+     - From mid-scale a 20 ns filter needs about 90 ns to come within 0.5 deg from 30 deg
+       away.
+     - minor
+     - Operating phase aimed at 180 +- 15 deg; start-up budget restated.
+     - det_blocks row operating_phase; det_start row detector_startup.
