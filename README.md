@@ -17,7 +17,7 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
           (NAND2, taper)   (final driver, M1, M2,               (feed L, shunt MIM,   |
              EN  |         VG2 divider + two replicas)           series C, traps)     |
                  |                                                                    |
-          det_replica (half bridge from VENV)                                        |
+          det_replica (half bridge from VENV)                                    det_pad
           det_ladder --> det_limiter (reference)    det_limiter (signal) <-- det_ladder <+
                                  +--> det_xor (paired edges) <--+
                                             |
@@ -76,13 +76,13 @@ datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
 | Sequencer setup slack, slow and fast, 5 % derate | >= 0 ns | 6.45 ns | stock OpenROAD flow, sky130hd | met |
 | Sequencer hold slack, slow and fast, 5 % derate | >= 0 ns | 0.102 ns | stock OpenROAD flow, sky130hd | met |
 
-The detector is in its third design: matched channels behind identical RC ladders, a
-paired-edge comparator near 180 deg whose reading is V(TEST) x 360 / VDD, and a class-AB
-buffer. The buffer rows and the pairing row are met, and tracking at tt is within 3 deg
-in 9 of 10 samples. The channels still differ by up to 2.56 deg between the envelope
-states, the comparator's offset moves with the edges' shape, and at ss_cold the
-comparator reads far from its input phase under mismatch; the design notes record the
-attempts ("Test-mode detector, third design").
+The detector is in its fourth design: limiters of six identical current-mode stages that
+limit from 20 mV at every corner, the third design's RC ladders, replica, paired-edge
+comparator (its reading is V(TEST) x 360 / VDD), filter, hold and class-AB buffer, and a
+0.7 kohm pad in front of the RFOUT ladder that centres the comparator at the slow corners.
+The replica's own phase still moves with VENV at the ss corners, and two replicas timed by
+1.8 V gates alone missed their rows; the design notes record every attempt ("Test-mode
+detector, fourth design").
 
 What the triode bias buys over a conventional saturated cascode (VG2 forced to 1.5 V,
 the conventional bench against pa_sweep, same CI run, extracted core):
@@ -94,11 +94,10 @@ the conventional bench against pa_sweep, same CI run, extracted core):
 | ss_cold | 11.07 / 4.71 dBm | 0.20 / 4.96 dB | 2.81 / 2.28 deg |
 | ff_cold | 12.32 / 8.47 dBm | 0.44 / 2.41 dB | 2.05 / 7.30 deg |
 
-The four planted slips are caught by the sign-off: the M1 source strap (LVS of the core), the M2 bias tap
-(phase spread, and the model's spread through a second entry), the limiter's feedback
-resistor (detector stability) and the settle count (sequencer bench). The limiter
-fault's entry aimed at the start-up row stays open, because that row already fails at
-ss_hot and ss_cold.
+The four planted slips are caught by the sign-off: the M1 source strap (LVS of the
+core), the M2 bias tap (phase spread, and the model's spread through a second entry), the
+limiter's bias reference resistor (the limiter's output at 20 mV in det_blocks) and the
+settle count (sequencer bench).
 
 The load is a high-pass match (4.1 nH feed as its shunt arm, a 2.72 pF coupling MIM
 stack, series traps at 2f0 and 3f0), retuned so that the drain stays capacitive at every
