@@ -199,14 +199,16 @@ Test mode
 ---------
 
 A test read measures the phase between the output and the drive, as seen through
-the detector's two matched channels. The signal channel takes RFOUT through a
-three-pole RC ladder into a limiter, and the reference channel takes a replica of the
-drive clock, whose amplitude follows VENV, through an identical ladder and limiter. A
-paired-edge comparator reads the lag of the reference behind the signal on both edges,
-and its output is filtered onto a hold capacitor and buffered onto TEST. The reading
-in degrees is V(TEST) x 360 / VDD, and a lead of RFOUT raises it. It carries a fixed offset
-set by the two channels, so a test compares readings at two envelope levels, and the
-change of the reading follows the change of output phase (detector tracking row).
+the detector's two matched channels. The signal channel takes RFOUT through a 0.7 kohm
+pad and a three-pole RC ladder into a limiter, and the reference channel takes a replica
+of the drive clock, whose amplitude follows VENV, through an identical ladder and limiter.
+Each limiter is a chain of six identical current-mode stages that limits from 20 mV at
+every corner. A paired-edge comparator reads the lag of the reference behind the signal
+on both edges, and its output is filtered onto a hold capacitor and buffered onto TEST.
+The reading in degrees is V(TEST) x 360 / VDD, and a lead of RFOUT raises it. It carries
+a fixed offset set by the two channels and the comparator (about 15 deg at ss_cold), so a
+test compares readings at two envelope levels, and the change of the reading follows the
+change of output phase (detector tracking row).
 
 A read proceeds as follows:
 
@@ -220,20 +222,20 @@ A read proceeds as follows:
 
 The settle time must cover the detector start-up, so settle 0 (320 ns at 50 MHz) is
 enough wherever the start-up row is met (tt, ff_cold). At ss_hot the start-up took
-259 ns in the CI run of 80c53d1, and at ss_cold the reading was still moving at the end
-of the 350 ns det_start run, so no settle count is shown to be enough there. Once
+212 ns in the CI run of 97bc806, and at ss_cold the reading was still moving at the
+end of the 350 ns run, so no settle count is shown to be enough there. Once
 held, the reading moves by no more than the hold droop row allows over 1 ms.
 
-With the detector on, the output phase lies 1.16 to 1.49 deg lower than with it off,
+With the detector on, the output phase lies 1.20 to 1.52 deg lower than with it off,
 at every corner and almost equally at 0.5 and 1.8 V (model_check against pa_sweep in
-the CI run of 80c53d1, extracted core), so a test read sees the phase that the
+the CI run of 97bc806, extracted core), so a test read sees the phase that the
 macro has in transmit mode, shifted by that offset.
 
 Triode against conventional cascode bias
 ----------------------------------------
 
 The conventional bench forces VG2 to 1.5 V through 10 ohm, so that M2 saturates
-during conduction. From the CI run of 80c53d1 (extracted core, pa_sweep against
+during conduction. From the CI run of 97bc806 (extracted core, pa_sweep against
 conventional):
 
 .. list-table::
@@ -244,26 +246,26 @@ conventional):
      - Amplitude error (dB)
      - Phase spread (deg)
    * - tt
-     - 11.35 / 6.29
+     - 11.38 / 6.33
      - 0.28 / 3.43
-     - 2.32 / 3.61
+     - 2.43 / 3.80
    * - ss_hot
-     - 9.68 / 3.41
-     - 0.47 / 4.79
-     - 3.93 / 6.61
+     - 9.72 / 3.46
+     - 0.47 / 4.78
+     - 4.10 / 6.75
    * - ss_cold
-     - 11.07 / 4.71
-     - 0.20 / 4.96
-     - 2.81 / 2.28
+     - 11.11 / 4.76
+     - 0.21 / 4.94
+     - 2.96 / 2.41
    * - ff_cold
-     - 12.32 / 8.47
-     - 0.44 / 2.41
-     - 2.05 / 7.30
+     - 12.35 / 8.49
+     - 0.44 / 2.43
+     - 2.10 / 7.53
 
 The triode bias buys 4 to 6 dB of output and keeps the amplitude within 0.5 dB of the
 envelope, where the conventional stage is 2.4 to 5.0 dB off. The over-capacitive drain
-already holds the phase, so the triode bias gains 1.3 to 5.3 deg of spread at three
-corners and loses 0.5 deg at ss_cold.
+already holds the phase, so the triode bias gains 1.4 to 5.4 deg of spread at three
+corners and loses 0.6 deg at ss_cold.
 
 Electrical characteristics
 --------------------------
@@ -299,8 +301,8 @@ Plots
    The drawn core (final driver, M1, M2, VG2 bias), 24307 um2, from the GDS that
    ``make layout`` writes.
 
-The table and the first three plots come from the CI run of 836649d on 2026-12-23
-(``.ci/run`` on a clean clone, 1527 s on 8 cores), and the layout plot from the GDS that
+The table and the first three plots come from the CI run of 97bc806 on 2026-12-23
+(``.ci/run`` on a clean clone, 2776 s on 8 cores), and the layout plot from the GDS that
 ``make layout`` writes. ``make datasheet RUN=... CORE_RUN=... LABEL="..."`` writes every plot and the
 table again from the run folders that it is given.
 
@@ -318,11 +320,16 @@ into 0.5 to 1.8 V (Real-number model note).
 Open items
 ----------
 
-The macro's sign-off ends in SIGNOFF OPEN. What is still open:
+The macro's sign-off ends in SIGNOFF OPEN. What is still open, each row with its figure
+in ``signoff/pending``:
 
-- Detector tracking misses its 3 deg at every corner (2.55 to 5.90 deg at tt in the
-  CI run), because the two limiter channels no longer cancel on the high-pass load.
-- At ss_hot and ss_cold the detector start-up gives no figure, and the polar run's
-  phase error at those corners is withheld because its test read fails its check.
-- The planted limiter fault aimed at the start-up row can catch nothing until that row
-  is met at every corner. The same slip is caught by the stability row.
+- The detector's replica is the third design's. Its own phase moves up to 2.24 deg with
+  VENV at ss_hot and it feeds 2.2 to 3.2 % of its 0.5 V fundamental through at VENV = 0,
+  so the channel, replica and comparator rows miss at the slow corners, and the
+  operating phase spans 98 to 201 deg. Detector tracking is met at every corner all the
+  same (0.09 to 1.76 deg over 40 samples).
+- At ss_hot the start-up takes 212 ns, and at ss_cold the reading is still moving at the
+  end of det_start. At ss_cold the polar run's held reading moves 0.55 deg after hold,
+  so its phase error is withheld.
+- Behind the 0.7 kohm pad the limiter works lower on its curve at ss_hot, where its
+  change difference (0.81 deg) and slope (0.57 deg/dB) miss.

@@ -859,3 +859,74 @@ ways to bring it down were run (det_track, no mismatch):
 The pad therefore no longer makes the two ladders alike, as the plan had it. The
 operating_phase row stays open at tt and ff_cold. The real fix is a replica timed by fewer
 gates, which the two attempts above did not reach.
+
+Benches of the fourth design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+det_blocks gains three parts beside the macro, each on a supply of its own so its
+carrier-rate current does not reach the macro's comparator:
+
+- a second replica with VENV at 0 V and its own ladder, clocked through a unity copy of the
+  macro's predriver output (wiring it to that node moved the macro's operating phase by
+  0.8 deg at tt), for the feedthrough row
+- four pad, ladder and limiter channels from 25 ohm sines, paired into two comparators,
+  each stepping 4.4 dB every 13 carrier periods and offset from the next by 1.1 dB, so
+  together they cover 0.055 to 1.7 V at the pad input in 1.1 dB steps. A dwell settles
+  for 8 periods and its last 5 are measured. The post script interpolates the phase in dB
+  of the pad-input amplitude at the corner's own RFOUT levels, taken from the macro in
+  the same run, and refuses a point outside the sweep.
+- the comparator's phase steps now dwell 15.5 ns first and 5 ns after, read over 8
+  periods, because the new limiters settle for up to about 7 ns after their enable.
+
+det_track steps at 10 ps and prints each limiter's duty cycle at both states. One run of
+the fourth design at tt took 214 s against 186 s for the third design's limiter, both
+beside other runs on this machine, before the stage count was fixed.
+
+The limiter fault is now a slip in the new limiter: its bias reference resistor drawn at
+l=31 for l=13, so every tail carries too little current. It is aimed at the limiter_floor
+row of det_blocks; in the limiter's bench at ss_hot its output at 20 mV falls to 0.80 of a
+square.
+
+Where the fourth design stands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the CI run of 97bc806 on a clean clone (extracted core); the scratch runs of the same
+netlists before it gave the same figures:
+
+====================================  =======  =======  =======  =======
+Figure                                tt       ss_hot   ss_cold  ff_cold
+====================================  =======  =======  =======  =======
+det_track.track_err_deg, 10 samples   0.23-    0.72-    0.61-    0.09-
+                                      1.41     1.76     1.64     1.62
+det_blocks.channel_diff_deg           0.35     2.86     1.67     0.49
+det_blocks.replica_change_deg         0.25     2.24     1.65     0.21
+det_blocks.limiter_2db_diff_deg       0.21     0.81     0.29     0.18
+det_blocks.limiter_slope_deg_db       0.19     0.57     0.40     0.13
+det_blocks.limiter_20mv_fraction      0.98     0.96     0.98     0.99
+det_blocks.operating_phase_deg        140      190      201      98
+det_blocks.xor_offset_change_deg      0.93     1.87     0.56     1.61
+det_start.startup_ns                  114      212      none     84
+polar_run.pm_err_deg                  2.25     3.76     none     2.04
+====================================  =======  =======  =======  =======
+
+The tracking row is met at every corner with ten mismatch samples. The channel rows are
+met at tt, and the rest of the channel difference is the replica's own phase change, which
+the comparator's offset change partly cancels in the tracking figure. That cancelling is
+not designed, so the channel, replica and comparator rows stay open. At ss_cold the
+reading sits about 15 deg below the comparator's input phase, the held reading of
+polar_run moves 0.55 deg after hold against 0.5 deg, and det_start sees the reading still
+moving at the end of its run. Under mismatch the limiters' duty cycle spans 45.0 to 50.4 % at ss_cold and 48.75 to 55 %
+at ss_hot (det_track, ten samples), past the 50 +- 3 % planned.
+
+CI time of the fourth design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``.ci/run`` of 97bc806 on a clean clone took 2776 s on 8 cores: 2064 s for the
+macro's rows, 513 s for its faults, about 120 s for the core's sign-off and 73 s for the
+unit tests. The 30 minutes aimed at are still missed. det_track's 40 runs at a 10 ps step
+take about 215 s each beside the other runs, so they alone hold 8 cores for about 18
+minutes, and the four polar_run runs follow them. The limiter fault now reruns det_blocks
+rather than the 350 ns det_start, which took the faults from 1029 to 513 s. A ``make
+crossings`` run went beside this CI run at the lowest priority. Its effect on the wall
+time was not measured, and its own pa_sweep and det_start runs timed out and were run
+again afterwards.

@@ -27,9 +27,9 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of 80c53d1
-(empty HOME, a read-only copy of shared/ beside it, 8 cores; wall time 3466 s, past the
-30 minutes aimed at, see the design notes, "CI time of the third design"), over the corners tt,
+Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of 97bc806
+(empty HOME, a read-only copy of shared/ beside it, 8 cores; wall time 2776 s, past the
+30 minutes aimed at, see the design notes, "CI time of the fourth design"), over the corners tt,
 ss_hot, ss_cold and ff_cold. The core (final driver, M1, M2, VG2 bias) is drawn and
 extracted (capacitance only), and every bench of the macro simulates that extracted
 core with the other blocks from their schematics ("extracted core" below). Benches of
@@ -43,33 +43,39 @@ datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
-| Output power at 1.8 V | >= 8 dBm | 9.68 dBm (ss_hot) | extracted core | met |
-| Drain efficiency at 1.8 V | >= 30 % | 35.7 % (ff_cold) | extracted core | met |
-| Drain efficiency at 0.5 V | >= 12 % | 22.3 % (ff_cold) | extracted core | met |
-| Phase spread 0.5 to 1.8 V | <= 10 deg | 3.93 deg (ss_hot) | extracted core | met |
+| Output power at 1.8 V | >= 8 dBm | 9.72 dBm (ss_hot) | extracted core | met |
+| Drain efficiency at 1.8 V | >= 30 % | 36.0 % (ff_cold) | extracted core | met |
+| Drain efficiency at 0.5 V | >= 12 % | 22.5 % (ff_cold) | extracted core | met |
+| Phase spread 0.5 to 1.8 V | <= 10 deg | 4.10 deg (ss_hot) | extracted core | met |
 | Amplitude error | <= 1.5 dB | 0.47 dB (ss_hot) | extracted core | met |
 | M2 gate-drain peak | <= 5.5 V | 0.69 V (ss_cold) | extracted core | met |
 | Total power at 1.8 V, detector off | <= 60 mW at tt | 45.3 mW (tt) | extracted core | met |
 | Node X peak (our row) | <= 1.98 V | 1.90 V (ff_cold) | extracted core | met |
-| Polar run phase error, typical | <= 10 deg | 2.16 deg (tt) | extracted core | met |
-| Polar run phase error, corners | <= 10 deg | 3.64 deg at ss_hot; no value at ss_cold, where the test read fails its check | extracted core | open |
-| Detector tracking, 10 samples a corner | <= 3 deg | 0.05 to 3.03 deg at tt, 1.05 to 4.53 at ff_cold, 0.93 to 7.11 at ss_hot (7 printed); no value at ss_cold | extracted core | open |
-| Detector start-up | <= 200 ns | 112 ns (tt), 81 ns (ff_cold), 259 ns (ss_hot); no value at ss_cold | extracted core | open |
+| Polar run phase error, typical | <= 10 deg | 2.25 deg (tt) | extracted core | met |
+| Polar run phase error, corners | <= 10 deg | 3.76 deg at ss_hot; no value at ss_cold, where the held reading moves 0.55 deg against 0.5 deg | extracted core | open |
+| Detector tracking, 10 samples a corner | <= 3 deg | 1.76 deg (ss_hot); 0.09 to 1.76 deg over all 40 samples | extracted core | met |
+| Detector start-up | <= 200 ns | 114 ns (tt), 84 ns (ff_cold), 212 ns (ss_hot); no value at ss_cold | extracted core | open |
 | Detector loops, least phase margin | >= 60 deg | 74.4 deg (ss_hot) | extracted core and schematic blocks | met |
 | Held reading droop over 1 ms (our row) | <= 0.3 deg | 0.025 deg (ss_hot) | schematic (detector blocks) | met |
-| Channel difference, 0.5 to 1.8 V (our row) | <= 0.6 deg | 0.92 (tt) to 2.56 deg (ss_hot) | extracted core | open |
-| Limiter duty cycle (our row) | 47 to 53 % | 45.5 % (ss_cold), 53.5 % (tt) | extracted core | open |
-| Comparator local slope (our row) | 0.85 to 1.15 | 0.63 (ss_hot) | schematic (detector blocks) | open |
-| Comparator offset change (our row) | <= 0.3 deg | 0.65 (tt) to 7.99 deg (ss_cold) | extracted core | open |
-| Edge pairing over four enable instants (our row) | <= 0.5 deg | 0.24 deg (ss_cold) | schematic (detector blocks) | met |
+| Channel difference, 0.5 to 1.8 V (our row) | <= 0.6 deg | 0.35 (tt) to 2.86 deg (ss_hot) | extracted core | open |
+| Limiter duty cycle (our row) | 47 to 53 % | 47.5 % (ss_cold), 52.25 % (ss_hot) | extracted core | met |
+| Comparator local slope (our row) | 0.85 to 1.15 | 0.79 (ss_cold) | schematic (detector blocks) | open |
+| Comparator offset change (our row) | <= 0.3 deg | 0.56 (ss_cold) to 1.87 deg (ss_hot) | extracted core | open |
+| Edge pairing over four enable instants (our row) | <= 0.5 deg | 0.061 deg (ss_hot) | schematic (detector blocks) | met |
+| Replica phase change (our row) | <= 0.2 deg | 0.21 (ff_cold) to 2.24 deg (ss_hot) | extracted core | open |
+| Replica feedthrough at VENV = 0 (our row) | <= 0.7 % | 2.2 (ff_cold) to 3.2 % (ss_cold) | extracted core | open |
+| Limiter change difference, channels 2 dB apart (our row) | <= 0.4 deg | 0.81 deg (ss_hot) | schematic (detector blocks) | open |
+| Limiter slope at the corner's RFOUT ratio (our row) | <= 0.5 deg/dB | 0.57 deg/dB (ss_hot) | schematic (detector blocks) | open |
+| Limiter output at 20 mV (our row) | >= 0.9 of a square | 0.96 (ss_hot) | schematic (detector blocks) | met |
+| Comparator operating phase (our row) | 150 to 210 deg | 98 (ff_cold) to 201 deg (ss_cold), 140 deg at tt | extracted core | open |
 | Buffer error 120 ns after a 1.2 V step (our row) | <= 0.5 deg | 0.061 deg (ss_hot) | schematic (det_buffer) | met |
 | Buffer slew rate (our row) | >= 25 V/us | 39.0 V/us (ss_hot) | schematic (det_buffer) | met |
 | Buffer current from VDDH (our row) | <= 0.5 mA | 0.42 mA (ff_cold) | schematic (det_buffer) | met |
 | Envelope step settling (stretch) | <= 20 ns | 1.64 ns (tt) | extracted core | met |
-| Conventional cascode spread (recorded) | none | 2.28 to 7.30 deg | extracted core | recorded |
-| Model against transistors, phase | <= 2 deg | 0.176 deg (ff_cold) | model against the extracted core | met |
+| Conventional cascode spread (recorded) | none | 2.41 to 7.53 deg | extracted core | recorded |
+| Model against transistors, phase | <= 2 deg | 0.177 deg (ff_cold) | model against the extracted core | met |
 | Model against transistors, amplitude | <= 0.5 dB | 0.041 dB (ss_cold) | model against the extracted core | met |
-| Phase spread that the model gives (our row) | <= 10 deg | 4.00 deg (ss_hot) | model against the extracted core | met |
+| Phase spread that the model gives (our row) | <= 10 deg | 4.18 deg (ss_hot) | model against the extracted core | met |
 | Sequencer bench around the model, failures | 0 | 0 | sequencer RTL in Icarus | met |
 | Sequencer reset test, unknown outputs | 0 | 0 | sequencer RTL in Icarus | met |
 | Sequencer routing violations | 0 | 0 | stock OpenROAD flow, sky130hd | met |
@@ -89,10 +95,10 @@ the conventional bench against pa_sweep, same CI run, extracted core):
 
 | Corner | Output at 1.8 V, triode / conventional | Amplitude error | Phase spread |
 |---|---|---|---|
-| tt | 11.35 / 6.29 dBm | 0.28 / 3.43 dB | 2.32 / 3.61 deg |
-| ss_hot | 9.68 / 3.41 dBm | 0.47 / 4.79 dB | 3.93 / 6.61 deg |
-| ss_cold | 11.07 / 4.71 dBm | 0.20 / 4.96 dB | 2.81 / 2.28 deg |
-| ff_cold | 12.32 / 8.47 dBm | 0.44 / 2.41 dB | 2.05 / 7.30 deg |
+| tt | 11.38 / 6.33 dBm | 0.28 / 3.43 dB | 2.43 / 3.80 deg |
+| ss_hot | 9.72 / 3.46 dBm | 0.47 / 4.78 dB | 4.10 / 6.75 deg |
+| ss_cold | 11.11 / 4.76 dBm | 0.21 / 4.94 dB | 2.96 / 2.41 deg |
+| ff_cold | 12.35 / 8.49 dBm | 0.44 / 2.43 dB | 2.10 / 7.53 deg |
 
 The four planted slips are caught by the sign-off: the M1 source strap (LVS of the
 core), the M2 bias tap (phase spread, and the model's spread through a second entry), the
@@ -101,10 +107,10 @@ settle count (sequencer bench).
 
 The load is a high-pass match (4.1 nH feed as its shunt arm, a 2.72 pF coupling MIM
 stack, series traps at 2f0 and 3f0), retuned so that the drain stays capacitive at every
-MIM corner. It holds the phase so well that the conventional cascode spreads only 2.3 to
-7.3 deg, while it loses 4 to 6 dB of output and tracks the envelope within 2.4 to 5.0 dB
+MIM corner. It holds the phase so well that the conventional cascode spreads only 2.4 to
+7.5 deg, while it loses 4 to 6 dB of output and tracks the envelope within 2.4 to 5.0 dB
 only. The stage is still hard-switched: M1 turns on at 81 to 98 % of the drain peak. At
-1.8 V, H2 at RFOUT is -28.5 dBc at tt and -17.3 dBc at ff_cold; at 0.5 V it rises to
+1.8 V, H2 at RFOUT is -28.6 dBc at tt and -17.3 dBc at ff_cold; at 0.5 V it rises to
 -21.5 dBc (tt) and -12.0 dBc (ss_cold). The feedthrough at VENV = 0 reads -20.3 to
 -23.5 dB of the 0.5 V output against a -35 dB budget (a diagnostic while the spread
 holds).
