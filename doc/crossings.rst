@@ -408,3 +408,150 @@ where the limiter's self-bias loops have the least. detector_startup gives no fi
 ss_hot_rc_low: the reading ends 72.6 deg from the phase at the comparator's inputs, the
 comparator's failure seen at ss_cold in CI. The detector's block rows miss as at the
 locked corners, and the comparator's offset moves 44.6 deg at ss_hot_rc_low.
+
+Fourth detector design
+----------------------
+
+``make crossings`` was run on the fourth detector design (the netlists of 97bc806,
+extracted core, the same four crossings), with the new det_blocks rows added to
+``signoff/crossings.toml``. It ran beside the CI run of 97bc806 at the lowest priority,
+and its pa_sweep and det_start runs timed out there at 30 minutes, so those two benches
+were run again alone afterwards with ``signoff sim signoff/crossings.toml pa_sweep
+det_start``. The table joins both runs. The sign-off of the crossings ends in SIGNOFF
+FAIL, since its rows have no pending list; every miss is marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss_cold_1v98
+     - ff_hot_1v62
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - pout_1v8 (dBm)
+     - 11.99
+     - 10.65
+     - 9.74
+     - 12.37
+   * - de_1v8 (%)
+     - 36.7
+     - 38.2
+     - 39.5
+     - 35.3
+   * - de_0v5 (%)
+     - 24.7
+     - 24.1
+     - 26.4
+     - 24.6
+   * - phase_spread (deg)
+     - 3.05
+     - 5.34
+     - 7.02
+     - 3.38
+   * - amplitude_tracking (dB)
+     - 0.23
+     - 0.23
+     - 0.28
+     - 0.23
+   * - m2_gate_drain (V)
+     - 0.59
+     - 0.71
+     - 0.48
+     - 0.81
+   * - node_x_peak (V)
+     - 1.81
+     - 1.57
+     - 1.54
+     - 1.81
+   * - detector_startup (ns)
+     - 131.6
+     - 98.9
+     - 210.1 (fails)
+     - 134.5
+   * - detector_stability (deg)
+     - 80.6
+     - 65.4
+     - 60.6
+     - 81.9
+   * - hold_droop (deg)
+     - 0.0012
+     - 0.031
+     - 0.032
+     - 0.0028
+   * - channel_match (deg)
+     - 0.73 (fails)
+     - 1.91 (fails)
+     - 3.33 (fails)
+     - 0.16
+   * - limiter_duty (%)
+     - 47.25
+     - 49.5
+     - 52.5
+     - 48.25
+   * - comparator_slope
+     - 0.82 (fails)
+     - 0.83 (fails)
+     - 0.87
+     - 0.87
+   * - comparator_offset (deg)
+     - 1.00 (fails)
+     - 1.06 (fails)
+     - 1.06 (fails)
+     - 1.38 (fails)
+   * - edge_pairing (deg)
+     - 0.039
+     - 0.024
+     - 0.017
+     - 0.020
+   * - replica_phase (deg)
+     - 0.40 (fails)
+     - 1.08 (fails)
+     - 2.42 (fails)
+     - 0.12
+   * - replica_feedthrough (%)
+     - 3.13 (fails)
+     - 2.45 (fails)
+     - 2.86 (fails)
+     - 2.23 (fails)
+   * - limiter_channel_diff (deg)
+     - 0.30
+     - 1.40 (fails)
+     - 1.58 (fails)
+     - 0.29
+   * - limiter_slope (deg/dB)
+     - 0.35
+     - 0.13
+     - 0.28
+     - 0.19
+   * - limiter_floor
+     - 0.98
+     - 0.94
+     - 0.91
+     - 0.99
+   * - operating_phase (deg)
+     - 133.5 (fails)
+     - 144.9 (fails)
+     - 202.9
+     - 97.4 (fails)
+   * - buffer_step (deg)
+     - 0.027
+     - 0.000
+     - 0.001
+     - 0.043
+   * - buffer_slew (V/us)
+     - 39.1
+     - 49.1
+     - 50.7
+     - 37.1
+   * - buffer_supply (mA)
+     - 0.30
+     - 0.30
+     - 0.27
+     - 0.33
+
+The power path holds at every crossing, and so do the stability, hold, buffer, pairing,
+duty, slope and floor rows. Start-up misses at ss_hot_rc_low (210 ns), as at ss_hot. The
+channel, replica, comparator and operating-phase rows miss as at the locked corners, and
+the limiter's change difference misses at the two hot crossings (1.40 and 1.58 deg), where
+the 0.7 kohm pad puts the limiter low on its curve. ss_hot_rc_low has the least limiter
+floor (0.91) and the least loop margin (60.6 deg), both inside their rows.

@@ -166,7 +166,7 @@ VENV spans 0.5 to 1.8 V at every corner. Phase is the output fundamental against
 drive clock at the bench input, and drain efficiency is output power over the power
 drawn from VENV. The crossings of supply against process and of passives against
 transistors were run once outside CI (Corner crossings note). Every power-path row
-holds there, while the detector start-up misses at two of them.
+holds there, while the detector start-up misses at ss_hot_rc_low.
 
 Sequencer
 ---------
