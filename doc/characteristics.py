@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from runfolder import ROOT, RunError, bench_runs, extracted_cells, read_config, read_values, \
-    run_figures
+    run_figures, run_notes
 
 LOGIC_SOURCES = {
     "seq_bench": "sequencer RTL around the model (Icarus)",
@@ -80,20 +80,25 @@ def expected_points(row, corners):
 
 
 def printed_values(run, row, corners):
-    """(values, missing) from the runs' own logs. signoff writes a row into
-    values.csv only when every run gave it, so a row with a gap is read here."""
+    """(values, missing, failed) from the runs' own logs. signoff writes a row
+    into values.csv only when every run gave it, so a row with a gap is read
+    here. A point whose run finished its log without the figure has failed, for
+    the reason its notes give; a point with no log at all is missing."""
     bench, _, quantity = row["figure"].partition(".")
     runs = bench_runs(run, bench)
-    values, missing = [], []
+    values, missing, failed = [], [], []
     for where in expected_points(row, corners):
         corner, _, sample = where.partition(" sample ")
         folder = runs.get((corner, int(sample) if sample else None))
         figures = run_figures(folder) if folder else None
         if figures and quantity in figures:
             values.append((figures[quantity], where))
+        elif figures is not None:
+            notes = run_notes(folder)
+            failed.append((where, notes[0] if notes else f"{quantity} is not printed"))
         else:
             missing.append(where)
-    return values, missing
+    return values, missing, failed
 
 
 # SOURCE OF A ROW
@@ -145,32 +150,46 @@ def limited(row):
     return "min" in row or "max" in row
 
 
-def worst_text(row, values, missing):
+def failure_text(failed):
+    """'fails at A, B: reason' for each reason, in the order first met."""
+    reasons = {}
+    for where, reason in failed:
+        reasons.setdefault(reason, []).append(where)
+    return "; ".join(f"fails at {', '.join(places)}: {reason}"
+                     for reason, places in reasons.items())
+
+
+def worst_text(row, values, missing, failed):
     unit = row.get("unit", "")
-    if not values:
-        return "not measured"
-    if limited(row):
+    parts = []
+    if values and limited(row):
         value, where = min(values, key=lambda pair: margin(row, pair[0]))
-        text = f"{with_unit(number(value), unit)} ({place(where)})"
-    else:
+        parts.append(f"{with_unit(number(value), unit)} ({place(where)})")
+    elif values:
         low = min(values, key=lambda pair: pair[0])
         high = max(values, key=lambda pair: pair[0])
-        text = with_unit(f"{number(low[0])} ({place(low[1])}) to {number(high[0])}"
-                         f" ({place(high[1])})", unit)
+        parts.append(with_unit(f"{number(low[0])} ({place(low[1])}) to {number(high[0])}"
+                               f" ({place(high[1])})", unit))
+    if failed:
+        parts.append(failure_text(failed))
     if missing:
-        text += f"; no value at {', '.join(missing)}"
-    return text
+        parts.append(f"no value at {', '.join(missing)}")
+    if not values and not failed:
+        return "not measured"
+    return "; ".join(parts)
 
 
-def typical_text(row, values, missing, typical):
+def typical_text(row, values, missing, failed, typical):
     unit = row.get("unit", "")
     numbers = [value for value, where in values if where.split(" ")[0] == typical]
     gaps = [where for where in missing if where.split(" ")[0] == typical]
+    fails = [where for where, _ in failed if where.split(" ")[0] == typical]
     if not numbers:
-        return "no value" if gaps else f"not run at {typical}"
+        return "fails" if fails else "no value" if gaps else f"not run at {typical}"
     if not row.get("samples"):
         return with_unit(number(numbers[0]), unit)
-    count = f"{len(numbers)} of {len(numbers) + len(gaps)}" if gaps else f"{len(numbers)}"
+    count = len(numbers) + len(gaps) + len(fails)
+    count = f"{len(numbers)} of {count}" if count > len(numbers) else f"{len(numbers)}"
     return with_unit(f"{number(min(numbers))} to {number(max(numbers))}", unit) + \
         f" ({count} samples)"
 
@@ -224,17 +243,17 @@ def table_rows(run, config, report, pending, suffix):
     values = read_values(Path(run) / "spec" / "values.csv")
     lines = []
     for row in config["rows"]:
-        found, missing = values.get(row["name"], []), []
+        found, missing, failed = values.get(row["name"], []), [], []
         if not found:
-            found, missing = printed_values(run, row, corners)
+            found, missing, failed = printed_values(run, row, corners)
         name = row.get("about", row["name"])
         if row["origin"] == "project" or suffix:
             name += f" ({suffix or 'project row'})"
         lines.append([
             f"{escape(name)}, ``{row['name']}``",
             escape(limit_text(row, corners)),
-            escape(worst_text(row, found, missing)),
-            escape(typical_text(row, found, missing, typical)),
+            escape(worst_text(row, found, missing, failed)),
+            escape(typical_text(row, found, missing, failed, typical)),
             escape(source_of(run, row["figure"].partition(".")[0])),
             escape(status_text(row, found, report, pending)),
         ])

@@ -120,7 +120,9 @@ The sequencer (``pa_test_seq``, one clock domain):
      - Drive EN, DET_EN, HOLD and ROUTE of the macro
 
 The VG2 bias is on whenever VDDH is present, so EN only gates the predriver and holds
-M1 off.
+M1 off. With DET_EN low the detector does not switch, but its comparator rests with the
+filter at mid-scale and draws a static current from VDD through the filter's summing
+resistors, in standby (EN low) as in transmit mode; the total power row includes it.
 
 Operating conditions
 --------------------

@@ -540,3 +540,26 @@ and n1 to n5. Where a row is still missed, the last column says so and the miss 
      - minor
      - Operating phase aimed at 180 +- 15 deg; start-up budget restated.
      - det_blocks row operating_phase; det_start row detector_startup.
+
+Review of the detector's fourth design
+--------------------------------------
+
+The landing of the fourth detector design was read from its documents and from runs of the
+macro off the locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Datasheet gave no VDD current with DET_EN low, though the comparator rests at
+       mid-scale through the summing resistors; start-up at ss_cold read "no value"
+       though it fails.
+     - minor
+     - A datasheet sentence; failing points written as failing.
+     - Tests of the table of characteristics' generator.

@@ -104,6 +104,22 @@ def run_figures(folder):
     return None
 
 
+def run_notes(folder):
+    """The 'note:' lines of a run's post log or command log, without the line
+    that only says which figure was left out."""
+    for name in ("post.log", "command.log"):
+        path = Path(folder) / name
+        if path.is_file():
+            try:
+                lines = path.read_text().splitlines()
+            except OSError as error:
+                raise RunError(f"cannot read {path}: {error.strerror}") from None
+            notes = [line.strip()[len("note:"):].strip() for line in lines
+                     if line.strip().startswith("note:")]
+            return [note for note in notes if not note.endswith(" is not printed")]
+    return []
+
+
 def extracted_cells(folder):
     try:
         return EXTRACTED.findall((Path(folder) / "cells.spice").read_text())

@@ -71,10 +71,35 @@ def test_worst_in_the_other_order(tmp_path):
 
 def test_row_with_a_gap_is_read_from_the_logs(tmp_path):
     result, rows, _ = generate(tmp_path)
-    assert rows["detector_tracking"][2] == "9.85 deg (ss_hot, sample 1); no value at ss_hot sample 2"
+    assert rows["detector_tracking"][2] == (
+        "9.85 deg (ss_hot, sample 1); fails at ss_hot sample 2: 1.8 V window: test reading"
+        " 119.40 deg is +22.60 deg from the XOR-input phase 96.80 deg (tolerance 20 deg)")
     assert rows["detector_tracking"][3] == "2.55 to 5.9 deg (2 samples)"
-    assert rows["detector_startup"][2:4] == ["184.5 ns (tt); no value at ss_hot", "184.5 ns"]
+    assert rows["detector_startup"][2:4] == [
+        "184.5 ns (tt); fails at ss_hot: the test reading still moves 40 ns before the end",
+        "184.5 ns"]
     assert rows["model_phase"][2:4] == ["not measured", "no value"]
+
+
+def test_points_that_fail_alike_are_named_together(tmp_path):
+    run = copy_case(tmp_path)
+    (run / "spec" / "det_start" / "tt" / "post.log").write_text(
+        "note: the test reading still moves 40 ns before the end\n"
+        "note: startup_ns is not printed\nfinal_reading_deg = 98\n")
+    (run / "spec" / "det_start" / "ff_cold" / "post.log").write_text("final_reading_deg = 77\n")
+    result, rows, _ = generate(tmp_path, run=run)
+    assert result.returncode == 0, result.stderr
+    assert rows["detector_startup"][2:4] == [
+        "fails at tt, ss_hot: the test reading still moves 40 ns before the end;"
+        " fails at ff_cold: startup_ns is not printed", "fails"]
+
+
+def test_point_without_a_log_has_no_value(tmp_path):
+    run = copy_case(tmp_path)
+    (run / "spec" / "det_start" / "ss_hot" / "post.log").unlink()
+    result, rows, _ = generate(tmp_path, run=run)
+    assert result.returncode == 0, result.stderr
+    assert rows["detector_startup"][2] == "184.5 ns (tt); no value at ss_hot"
 
 
 def test_limits_and_ranges(tmp_path):

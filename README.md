@@ -52,9 +52,9 @@ datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
 | Total power at 1.8 V, detector off | <= 60 mW at tt | 45.3 mW (tt) | extracted core | met |
 | Node X peak (our row) | <= 1.98 V | 1.90 V (ff_cold) | extracted core | met |
 | Polar run phase error, typical | <= 10 deg | 2.25 deg (tt) | extracted core | met |
-| Polar run phase error, corners | <= 10 deg | 3.76 deg at ss_hot; no value at ss_cold, where the held reading moves 0.55 deg against 0.5 deg | extracted core | open |
+| Polar run phase error, corners | <= 10 deg | 3.76 deg at ss_hot; fails at ss_cold: the held reading moves 0.55 deg after hold against 0.5 deg | extracted core | open |
 | Detector tracking, 10 samples a corner | <= 3 deg | 1.76 deg (ss_hot); 0.09 to 1.76 deg over all 40 samples | extracted core | met |
-| Detector start-up | <= 200 ns | 114 ns (tt), 84 ns (ff_cold), 212 ns (ss_hot); no value at ss_cold | extracted core | open |
+| Detector start-up | <= 200 ns | 114 ns (tt), 84 ns (ff_cold), 212 ns (ss_hot); fails at ss_cold: the reading is still moving 40 ns before the end of the 350 ns run | extracted core | open |
 | Detector loops, least phase margin | >= 60 deg | 74.4 deg (ss_hot) | extracted core and schematic blocks | met |
 | Held reading droop over 1 ms (our row) | <= 0.3 deg | 0.025 deg (ss_hot) | schematic (detector blocks) | met |
 | Channel difference, 0.5 to 1.8 V (our row) | <= 0.6 deg | 0.35 (tt) to 2.86 deg (ss_hot) | extracted core | open |
