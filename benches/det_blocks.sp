@@ -60,10 +60,10 @@ xrepoff drv_copy venv_off enall rep_off vdd_side vss det_replica
 xladoff rep_off lad_off vss det_ladder
 
 * LEVEL SWEEP
-* Four ladder and limiter channels from 25 ohm sines, paired into two
+* Four pad, ladder and limiter channels from 25 ohm sines, paired into two
 * comparators. Each sine steps up by 4.4 dB every 13 carrier periods, at a zero
 * crossing, from period 6 to period 97 (7 dwells). The channels sit 1.1 dB
-* apart, so together they cover 0.055 to 1.7 V at the ladder input. A dwell
+* apart, so together they cover 0.055 to 1.7 V at the pad input. A dwell
 * settles for 8 periods before its last 5 are measured, because the AC-coupled
 * limiter stages need about 6 periods to recover from a step. The second
 * channel of each pair is inverted, which keeps its comparator near 180 deg as
@@ -74,14 +74,18 @@ bsweepa sweep_source_a 0 v={sweep_low}*pow(10, {sweep_step_db}*dwell(time)/20)*s
 bsweepb sweep_source_b 0 v=-{sweep_low}*pow(10, ({sweep_step_db}*dwell(time) + 1.1)/20)*sin(2*pi*f0*time)
 bsweepc sweep_source_c 0 v={sweep_low}*pow(10, ({sweep_step_db}*dwell(time) + 2.2)/20)*sin(2*pi*f0*time)
 bsweepd sweep_source_d 0 v=-{sweep_low}*pow(10, ({sweep_step_db}*dwell(time) + 3.3)/20)*sin(2*pi*f0*time)
-rsweepa sweep_source_a sweep_ladder_a 25
-rsweepb sweep_source_b sweep_ladder_b 25
-rsweepc sweep_source_c sweep_ladder_c 25
-rsweepd sweep_source_d sweep_ladder_d 25
-xladsa sweep_ladder_a sweep_input_a vss det_ladder
-xladsb sweep_ladder_b sweep_input_b vss det_ladder
-xladsc sweep_ladder_c sweep_input_c vss det_ladder
-xladsd sweep_ladder_d sweep_input_d vss det_ladder
+rsweepa sweep_source_a sweep_pad_a 25
+rsweepb sweep_source_b sweep_pad_b 25
+rsweepc sweep_source_c sweep_pad_c 25
+rsweepd sweep_source_d sweep_pad_d 25
+xpadsa sweep_pad_a padded_a vss det_pad
+xpadsb sweep_pad_b padded_b vss det_pad
+xpadsc sweep_pad_c padded_c vss det_pad
+xpadsd sweep_pad_d padded_d vss det_pad
+xladsa padded_a sweep_input_a vss det_ladder
+xladsb padded_b sweep_input_b vss det_ladder
+xladsc padded_c sweep_input_c vss det_ladder
+xladsd padded_d sweep_input_d vss det_ladder
 xlimsa sweep_input_a sweep_output_a enall vdd_side vss det_limiter
 xlimsb sweep_input_b sweep_output_b enall vdd_side vss det_limiter
 xlimsc sweep_input_c sweep_output_c enall vdd_side vss det_limiter
@@ -103,8 +107,7 @@ rsa sa ta 25
 rsb sb tb 25
 xlada ta la vss det_ladder
 xladb tb lb vss det_ladder
-xlima la cal enall vdd vss det_limiter
-xpada cal ca vss det_pad
+xlima la ca enall vdd vss det_limiter
 xlimb lb cb enall vdd vss det_limiter
 xcmp ca cb rise fall vdd vss det_xor
 xflt rise fall vss held fheld vdd vss det_filter
@@ -124,17 +127,13 @@ ven1 en1 0 pwl(0 0 2n 0 2.03n {vdd})
 ven2 en2 0 pwl(0 0 {2n+0.25/f0} 0 {2.03n+0.25/f0} {vdd})
 ven3 en3 0 pwl(0 0 {2n+0.5/f0} 0 {2.03n+0.5/f0} {vdd})
 ven4 en4 0 pwl(0 0 {2n+0.75/f0} 0 {2.03n+0.75/f0} {vdd})
-xla1 pla al1 en1 vdd vss det_limiter
-xpadp1 al1 a1 vss det_pad
+xla1 pla a1 en1 vdd vss det_limiter
 xlb1 plb b1 en1 vdd vss det_limiter
-xla2 pla al2 en2 vdd vss det_limiter
-xpadp2 al2 a2 vss det_pad
+xla2 pla a2 en2 vdd vss det_limiter
 xlb2 plb b2 en2 vdd vss det_limiter
-xla3 pla al3 en3 vdd vss det_limiter
-xpadp3 al3 a3 vss det_pad
+xla3 pla a3 en3 vdd vss det_limiter
 xlb3 plb b3 en3 vdd vss det_limiter
-xla4 pla al4 en4 vdd vss det_limiter
-xpadp4 al4 a4 vss det_pad
+xla4 pla a4 en4 vdd vss det_limiter
 xlb4 plb b4 en4 vdd vss det_limiter
 xc1 a1 b1 rise1 fall1 vdd vss det_xor
 xc2 a2 b2 rise2 fall2 vdd vss det_xor
@@ -153,10 +152,10 @@ ct4 t4 vss 20p
 set num_threads=1
 save rfin_src rfout venv vdd xpa.sig xpa.ref xpa.rise xpa.fall ca cb rise fall
 + rise1 fall1 rise2 fall2 rise3 fall3 rise4 fall4 xpa.rep rep_off vdd_side
-+ sweep_source_a sweep_ladder_a sweep_input_a sweep_output_a
-+ sweep_source_b sweep_ladder_b sweep_input_b sweep_output_b
-+ sweep_source_c sweep_ladder_c sweep_input_c sweep_output_c
-+ sweep_source_d sweep_ladder_d sweep_input_d sweep_output_d
++ sweep_source_a sweep_pad_a sweep_input_a sweep_output_a
++ sweep_source_b sweep_pad_b sweep_input_b sweep_output_b
++ sweep_source_c sweep_pad_c sweep_input_c sweep_output_c
++ sweep_source_d sweep_pad_d sweep_input_d sweep_output_d
 tran 2p 40n 0 5p
 let sig = v(xpa.sig)
 let ref = v(xpa.ref)
@@ -168,9 +167,9 @@ set wr_vecnames
 option numdgt=12
 wrdata det_blocks.dat rfin_src rfout venv vdd sig ref macro_rise macro_fall ca cb rise fall
 + rise1 fall1 rise2 fall2 rise3 fall3 rise4 fall4 rep rep_off vdd_side
-+ sweep_source_a sweep_ladder_a sweep_input_a sweep_output_a
-+ sweep_source_b sweep_ladder_b sweep_input_b sweep_output_b
-+ sweep_source_c sweep_ladder_c sweep_input_c sweep_output_c
-+ sweep_source_d sweep_ladder_d sweep_input_d sweep_output_d
++ sweep_source_a sweep_pad_a sweep_input_a sweep_output_a
++ sweep_source_b sweep_pad_b sweep_input_b sweep_output_b
++ sweep_source_c sweep_pad_c sweep_input_c sweep_output_c
++ sweep_source_d sweep_pad_d sweep_input_d sweep_output_d
 .endc
 .end

@@ -18,7 +18,7 @@ PAIRS = 4
 # Level sweep, in carrier periods: dwell k starts at FIRST + DWELL k and is
 # measured over its last MEASURE periods.
 SWEEP_CHANNELS = "abcd"
-SWEEP_NODES = ("source", "ladder", "input", "output")
+SWEEP_NODES = ("source", "pad", "input", "output")
 SWEEP_FIRST_PERIOD = 6
 SWEEP_DWELL_PERIODS = 13
 SWEEP_MEASURE_PERIODS = 5
@@ -158,7 +158,7 @@ def measure_dwell(data, channel, index):
     supply = rfmeas.window_mean(time, data["vdd_side"], start, SWEEP_MEASURE_PERIODS)
     return {
         "name": f"{channel}{index}",
-        "ladder": abs(phasor_of("ladder")),
+        "pad": abs(phasor_of("pad")),
         "input": abs(phasor_of("input")),
         "phase": rfmeas.phase_deg(output, source),
         "fraction": abs(output) / (2.0 / np.pi * supply),
@@ -169,24 +169,24 @@ def measure_dwell(data, channel, index):
 
 
 def sweep_curve(data):
-    """Every dwell of the sweep, in order of amplitude at the ladder input, with the
+    """Every dwell of the sweep, in order of amplitude at the pad input, with the
     phase unwrapped along that order."""
     dwells = []
     for channel in SWEEP_CHANNELS:
         own = [measure_dwell(data, channel, index) for index in range(SWEEP_DWELLS)]
-        if any(later["ladder"] <= earlier["ladder"] for earlier, later in zip(own, own[1:])):
+        if any(later["pad"] <= earlier["pad"] for earlier, later in zip(own, own[1:])):
             raise MeasurementError(f"the amplitude of sweep channel {channel} does not rise"
                                    " from dwell to dwell (deck and schedule disagree)")
         dwells.extend(own)
-    dwells.sort(key=lambda dwell: dwell["ladder"])
+    dwells.sort(key=lambda dwell: dwell["pad"])
 
-    ladder_db = 20.0 * np.log10([dwell["ladder"] for dwell in dwells])
+    pad_db = 20.0 * np.log10([dwell["pad"] for dwell in dwells])
     input_db = 20.0 * np.log10([dwell["input"] for dwell in dwells])
-    if np.any(np.diff(ladder_db) <= 0) or np.any(np.diff(input_db) <= 0):
-        raise MeasurementError("the sweep's amplitudes at the ladder and at the limiter input"
+    if np.any(np.diff(pad_db) <= 0) or np.any(np.diff(input_db) <= 0):
+        raise MeasurementError("the sweep's amplitudes at the pad and at the limiter input"
                                " do not rise together from dwell to dwell")
     phase = np.degrees(np.unwrap(np.radians([dwell["phase"] for dwell in dwells])))
-    return {"dwells": dwells, "ladder_db": ladder_db, "input_db": input_db, "phase": phase,
+    return {"dwells": dwells, "pad_db": pad_db, "input_db": input_db, "phase": phase,
             "fraction": np.array([dwell["fraction"] for dwell in dwells])}
 
 
@@ -206,11 +206,11 @@ def sweep_figures(curve):
     phases = dict(zip((dwell["name"] for dwell in curve["dwells"]), curve["phase"]))
     for dwell in dwells:
         figures[f"sweep_{dwell['name']}_phase_deg"] = phases[dwell["name"]]
-        figures[f"sweep_{dwell['name']}_ladder_v"] = dwell["ladder"]
+        figures[f"sweep_{dwell['name']}_pad_v"] = dwell["pad"]
 
     figures["limiter_20mv_fraction"] = interpolate(curve["input_db"], curve["fraction"],
                                                    FLOOR_INPUT_V, "the limiter input")
-    figures["ladder_20mv_v"] = 10 ** (interpolate(curve["input_db"], curve["ladder_db"],
+    figures["pad_20mv_v"] = 10 ** (interpolate(curve["input_db"], curve["pad_db"],
                                                FLOOR_INPUT_V, "the limiter input") / 20)
 
     # The lowest dwells hold the limiters' start-up and are used by no figure.
@@ -229,7 +229,7 @@ def sweep_figures(curve):
 def tap_figures(curve, tap_0v5, tap_1v8):
     """Limiter rows at the corner's own RFOUT levels, from the sweep."""
     def phase(level, what):
-        return interpolate(curve["ladder_db"], curve["phase"], level, what)
+        return interpolate(curve["pad_db"], curve["phase"], level, what)
 
     def change(low, what):
         return phase(STATE_RATIO * low, what) - phase(low, what)
@@ -247,7 +247,7 @@ def tap_figures(curve, tap_0v5, tap_1v8):
     # local slope over the dwells that bracket the levels above
     low_db = 20.0 * np.log10(tap_0v5 / CHANNEL_GAP)
     high_db = 20.0 * np.log10(tap_0v5 * max(STATE_RATIO * CHANNEL_GAP, ratio))
-    scale, values = curve["ladder_db"], curve["phase"]
+    scale, values = curve["pad_db"], curve["phase"]
     used = (scale[1:] > low_db) & (scale[:-1] < high_db)
     local = np.abs(np.diff(values) / np.diff(scale))[used]
     return {

@@ -555,3 +555,29 @@ channel, replica, comparator and operating-phase rows miss as at the locked corn
 the limiter's change difference misses at the two hot crossings (1.40 and 1.58 deg), where
 the 0.7 kohm pad puts the limiter low on its curve. ss_hot_rc_low has the least limiter
 floor (0.91) and the least loop margin (60.6 deg), both inside their rows.
+
+Detector tracking at the supply and temperature crossings
+---------------------------------------------------------
+
+The tracking row binds at every crossing of the driver supply with the temperature range
+and the device corners. Two crossings at 1.62 V that no locked corner holds are rows of
+``signoff/polar_pa.toml`` and run in CI: detector_tracking_ff_hot (fast devices, 85 C) and
+detector_tracking_ff_cold_1v62 (fast devices, -20 C), each with ten mismatch samples, the
+resistors and capacitors of the fast corner's locked corner and VDDH 3.0 V. On the landed
+netlists (det_pad in front of the RFOUT ladder), scratch runs of ``signoff sim signoff/polar_pa.toml det_track --corner C
+--at temp=T --at vdd=1.62 --at vddh=3.0 --samples 10`` on the extracted core read:
+
+======================  ==================  ========================
+Crossing                Tracking error      Samples past 3 deg
+======================  ==================  ========================
+ff, 1.62 V, 85 C        0.64-3.32 deg       1 of 10 (run of 29b7124)
+ff, 1.62 V, -20 C       1.63-4.75 deg       6 of 10
+tt, 1.62 V, -20 C       1.44-2.85 deg       none
+======================  ==================  ========================
+
+Both rows miss and stand in ``signoff/pending``. Typical devices at 1.62 V and -20 C meet
+the row with 0.15 deg to spare and are not a row of their own, to keep CI time.
+
+The other crossings of 1.62 and 1.98 V with -20 and 85 C were run only with det_pad moved
+behind the signal limiter, a design that was not landed (design notes, "Tracking off the
+locked corners"); on the landed netlists they have not been run.

@@ -328,8 +328,10 @@ in ``signoff/pending``:
 - The detector's replica is the third design's. Its own phase moves up to 2.24 deg with
   VENV at ss_hot and it feeds 2.2 to 3.2 % of its 0.5 V fundamental through at VENV = 0,
   so the channel, replica and comparator rows miss at the slow corners, and the
-  operating phase spans 98 to 201 deg. Detector tracking is met at every corner all the
-  same (0.09 to 1.76 deg over 40 samples).
+  operating phase spans 98 to 201 deg. Detector tracking is met at the four locked
+  corners all the same (0.09 to 1.76 deg over 40 samples), but with fast devices at
+  1.62 V it misses at 85 C (3.32 deg) and at -20 C (4.75 deg), where VENV at 1.8 V stands
+  above VDD and the replica's own phase moves most (Corner crossings).
 - At ss_hot the start-up takes 212 ns, and at ss_cold the reading is still moving at the
   end of det_start. At ss_cold the polar run's held reading moves 0.55 deg after hold,
   so its phase error is withheld.

@@ -887,6 +887,100 @@ l=31 for l=13, so every tail carries too little current. It is aimed at the limi
 row of det_blocks; in the limiter's bench at ss_hot its output at 20 mV falls to 0.80 of a
 square.
 
+Tracking off the locked corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tracking row binds at every crossing of supply and temperature, not only at the four
+locked corners. With fast devices at 1.62 V and 85 C (resistors and capacitors low, VDDH
+3.0 V) the fourth design reads 0.64 to 3.32 deg over the ten mismatch samples
+(det_track, scratch run of 29b7124 on the extracted core; sample 1 misses). The output phase
+moves 4.7 to 5.3 deg there, more than at any locked corner.
+
+Cause, from a scratch short bench (the macro with the extracted core, 22 ns at VENV 0.5
+and 1.8 V, phases of the nodes' fundamentals, no mismatch): the replica lagged the
+predriver output by 1.21 deg more at 1.8 V, while the predriver output itself moved less
+than 0.1 deg; and the signal limiter, behind the 0.7 kohm pad and so 3 dB below the
+reference limiter, moved 1.41 deg against the reference limiter's 0.56 deg. Both pushed
+the reading the same way. The replica's change follows VENV standing above VDD: at the
+1.98 V corners of ``make crossings`` replica_phase was 0.12 to 0.40 deg, at the 1.62 V
+ones 1.08 to 2.42 deg.
+
+Attempts on the replica, each on the same short bench at tt, ss_hot, ss_cold, ff_cold and
+fast devices at 1.62 V and 85 C (its change of phase from 0.5 to 1.8 V; the kept replica
+gives +0.08, -2.20, +1.66, -0.39 and -1.21 deg):
+
+- The pull-up's gate driver supplied from VENV, so that its off level follows the
+  envelope: -0.84, -5.11, -0.52, -0.55 and -3.34 deg. At 0.5 V the driver is too weak.
+- An NMOS-only bridge from a divided VENV, three sizings: gate-charge spikes on the
+  output, a slow pull-up tail near the top, the reference tap only 10 to 14 mV at ss, and
+  changes up to -4.1 deg.
+- The kept bridge on a copy of VENV behind a series resistor and a decoupling capacitor:
+  the amplitudes matched, but the bridge's current is not linear in its supply, so the
+  ratio between the states became 4.4 to 5.4 against 3.6.
+- The PMOS pull-up as pfet_01v8_hvt: -3.28 (ss_hot) and -2.60 deg (fast, 85 C).
+- The PMOS pull-up as pfet_01v8_lvt, l=0.35, w=128: about -18 deg at tt.
+- The PMOS pull-up at w=112: -8.2 (ss_hot) and -6.8 deg (fast, 85 C).
+
+None is adopted; the replica stays as it was.
+
+Attempts on the channel match, none adopted:
+
+- det_pad moved behind the signal limiter as a 1.3 kohm res_high_po (w=1, l=3) between
+  it and the comparator, both ladders driven straight from their taps. The limiter's
+  output is full swing, so the delay the resistor adds does not follow the RFOUT level.
+  On the short bench the two limiter inputs at 0.5 V came within 10 % (64/63, 36/38,
+  45/43, 103/94 and 84/88 mV in the order above), the difference of the two limiters'
+  changes went from -0.08, +0.60, -0.05, -0.63 and +0.85 deg to -0.10, -0.17, +0.05,
+  -0.79 and -0.64 deg, and the detector-input error at fast devices, 1.62 V, 85 C fell
+  from 1.93 to 0.44 deg. det_track there read 0.13 to 1.56 deg over the ten samples. But
+  in a scratch sign-off run at ss_cold the comparator read 13 to 21 deg below its input
+  phase, and sample 8's reading lay 21.03 deg below, past the 20 deg that det_track
+  allows, so the tracking row lost that sample (met at all ten with the pad in front of
+  the ladder). The resistor into the comparator's input chain (about 40 fF) slows the
+  signal's edges most where resistors and capacitors are high.
+- The same resistor at l=4 (about 1.7 kohm), ss_cold sample 8 and the worst samples
+  elsewhere rerun alone: the operating phase at ss_cold fell to 194 to 195 deg, but
+  sample 8 read 26 deg below its input phase, and ss_cold samples 5 and 7 rose from 0.98
+  and 1.78 to 1.79 and 2.20 deg.
+- Two inverters in place of the resistor, the second a copy of the limiter's output stage,
+  so that both comparator inputs see the same driver and edges: they delay the signal by
+  60 to 70 deg more, the operating phase falls to 99 (tt), 117 (ss_hot), 132 to 137
+  (ss_cold) and 69 to 71 deg (ff_cold), and ss_cold samples 7 and 8 read 3.49 and 3.20
+  deg.
+
+With the first of these, det_track with ten mismatch samples ran once at every crossing
+of 1.62 and 1.98 V with -20 and 85 C that no locked corner holds, the resistors and
+capacitors as at the device corner's locked corner and VDDH 3.0 V at 1.62 V, 3.6 V at
+1.98 V (scratch runs of ``signoff sim ... det_track --corner C --at temp=T --at vdd=V
+--at vddh=H``, extracted core, tracking error over the ten samples):
+
+========  ==============  ==============  ==============  ==============
+Devices   1.62 V, -20 C   1.62 V, 85 C    1.98 V, -20 C   1.98 V, 85 C
+========  ==============  ==============  ==============  ==============
+tt        0.82-3.15 deg   0.12-1.17 deg   0.05-0.87 deg   0.43-1.69 deg
+ss        ss_cold         ss_hot          0.02-1.57 deg   0.02-1.04 deg
+ff        2.19-5.06 deg   0.13-1.56 deg   ff_cold         0.69-2.16 deg
+========  ==============  ==============  ==============  ==============
+
+Both crossings at 1.62 V and -20 C missed. At fast devices without mismatch (the short
+bench, 40 ns a state) the replica moves +2.40 deg and the output +2.76 deg, and the signal
+limiter moves -2.12 deg against the reference limiter's -1.29 deg at nearly equal inputs
+(99 and 92 mV), because the limiter's curve is steep there and RFOUT steps 3.72x against
+the replica's 3.58x; a second det_pad behind the reference limiter changed that by 0.03
+deg, so the resistor's load is not the cause. With the pad in front of the ladder the
+signal limiter moves -1.75 deg there and the detector-input error is 2.98 deg, against
+3.37 deg with the pad moved: the channel mismatch of the landed design cancels part of the
+replica's change. At typical devices (sample 6) the replica moves +0.85 deg and the two
+limiters 2.11 and 2.24 deg.
+
+The landed design keeps det_pad in front of the RFOUT ladder. On it the two crossings at
+1.62 V and -20 C read 1.44 to 2.85 deg (typical devices, met) and 1.63 to 4.75 deg (fast
+devices, six samples past 3 deg); the fast one is a row beside the one at 85 C, and both
+stand in ``signoff/pending`` (Corner crossings, "Detector tracking at the supply and
+temperature crossings"). The replica's own phase change above VDD stays the open cause; eight
+replicas in all have now been run against it (the two of the fourth design's plan and the
+six above).
+
 Where the fourth design stands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -563,3 +563,9 @@ macro off the locked corners.
      - minor
      - A datasheet sentence; failing points written as failing.
      - Tests of the table of characteristics' generator.
+   * - F2
+     - Tracking read 3.32 deg at fast devices, 1.62 V, 85 C: the replica follows VENV
+       above VDD; the pad set the limiters 3 dB apart.
+     - serious
+     - Open: three channel-match and six replica attempts missed.
+     - det_track rows at three 1.62 V crossings.

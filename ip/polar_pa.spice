@@ -8,10 +8,10 @@ xload drain venv rfout vss pa_load
 
 * TEST-MODE DETECTOR
 xrep drv venv det_en rep vdd vss det_replica
-xladsig rfout sigtap vss det_ladder
+xpad rfout padded vss det_pad
+xladsig padded sigtap vss det_ladder
 xladref rep reftap vss det_ladder
-xlimsig sigtap siglim det_en vdd vss det_limiter
-xpad siglim sig vss det_pad
+xlimsig sigtap sig det_en vdd vss det_limiter
 xlimref reftap ref det_en vdd vss det_limiter
 xxor sig ref rise fall vdd vss det_xor
 xfilt rise fall hold held test vdd vss det_filter

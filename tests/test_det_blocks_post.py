@@ -58,7 +58,7 @@ def sweep_columns(time, curve, shift_db, drift):
         phase = np.radians(curve(level_db) + drift * (within - 10.5))
         swing = floor_fraction(LADDER_GAIN * amplitude) * 2 * VDD / np.pi
         columns[f"sweep_source_{channel}"] = sign * amplitude * np.sin(OMEGA * time)
-        columns[f"sweep_ladder_{channel}"] = sign * amplitude * np.sin(OMEGA * time)
+        columns[f"sweep_pad_{channel}"] = sign * amplitude * np.sin(OMEGA * time)
         columns[f"sweep_input_{channel}"] = sign * LADDER_GAIN * amplitude * np.sin(OMEGA * time)
         columns[f"sweep_output_{channel}"] = VDD / 2 + sign * swing * np.sin(OMEGA * time + phase)
     return columns
@@ -238,7 +238,7 @@ def test_limiter_slope_at_the_corner_ratio(tmp_path):
 def test_limiter_floor(tmp_path):
     _, figures = run(tmp_path)
     assert figures["limiter_20mv_fraction"] == pytest.approx(0.6, abs=0.005)
-    assert figures["ladder_20mv_v"] == pytest.approx(0.02 / LADDER_GAIN, rel=1e-3)
+    assert figures["pad_20mv_v"] == pytest.approx(0.02 / LADDER_GAIN, rel=1e-3)
     assert figures["sweep_duty_pct"] == pytest.approx(50.0, abs=0.6)
 
 
@@ -247,7 +247,7 @@ def test_sweep_phases_at_every_dwell(tmp_path):
     phases = [figures[f"sweep_{channel}{index}_phase_deg"]
               for index in range(7) for channel in "abcd"]
     assert np.diff(phases) == pytest.approx(0.55, abs=0.005)
-    assert figures["sweep_a0_ladder_v"] == pytest.approx(TAP_0V5 * 10 ** (-12.1 / 20), rel=1e-3)
+    assert figures["sweep_a0_pad_v"] == pytest.approx(TAP_0V5 * 10 ** (-12.1 / 20), rel=1e-3)
     assert figures["sweep_settle_deg"] == pytest.approx(0.0, abs=0.01)
 
 

@@ -54,6 +54,7 @@ datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
 | Polar run phase error, typical | <= 10 deg | 2.25 deg (tt) | extracted core | met |
 | Polar run phase error, corners | <= 10 deg | 3.76 deg at ss_hot; fails at ss_cold: the held reading moves 0.55 deg after hold against 0.5 deg | extracted core | open |
 | Detector tracking, 10 samples a corner | <= 3 deg | 1.76 deg (ss_hot); 0.09 to 1.76 deg over all 40 samples | extracted core | met |
+| Detector tracking, fast devices at 1.62 V, 85 and -20 C (our rows) | <= 3 deg | 3.32 deg (85 C, sample 1), 4.75 deg (-20 C, sample 7) | extracted core | open |
 | Detector start-up | <= 200 ns | 114 ns (tt), 84 ns (ff_cold), 212 ns (ss_hot); fails at ss_cold: the reading is still moving 40 ns before the end of the 350 ns run | extracted core | open |
 | Detector loops, least phase margin | >= 60 deg | 74.4 deg (ss_hot) | extracted core and schematic blocks | met |
 | Held reading droop over 1 ms (our row) | <= 0.3 deg | 0.025 deg (ss_hot) | schematic (detector blocks) | met |
