@@ -303,8 +303,8 @@ Plots
    The drawn core (final driver, M1, M2, VG2 bias), 24307 um2, from the GDS that
    ``make layout`` writes.
 
-The table and the first three plots come from the CI run of 97bc806 on 2026-12-23
-(``.ci/run`` on a clean clone, 2776 s on 8 cores), and the layout plot from the GDS that
+The table and the first three plots come from the CI run of 1801d2c on 2026-12-24
+(``.ci/run`` on a clean clone, 4744 s on 8 cores), and the layout plot from the GDS that
 ``make layout`` writes. ``make datasheet RUN=... CORE_RUN=... LABEL="..."`` writes every plot and the
 table again from the run folders that it is given.
 

@@ -1024,3 +1024,10 @@ rather than the 350 ns det_start, which took the faults from 1029 to 513 s. A ``
 crossings`` run went beside this CI run at the lowest priority. Its effect on the wall
 time was not measured, and its own pa_sweep and det_start runs timed out and were run
 again afterwards.
+
+The ``.ci/run`` of 1801d2c on a clean clone took 4744 s on 8 cores: 3880 s for the macro's
+rows, 579 s for its faults, about 200 s for the core's sign-off and 88 s for the unit
+tests. The macro's rows now hold 60 det_track runs, 20 more for the two tracking rows
+at fast devices and 1.62 V, which signoff starts after the others; the netlists are those
+of 97bc806, and every figure of the table of characteristics at the locked corners
+came out as in its run.

@@ -27,10 +27,11 @@ SystemVerilog sequencer runs the test modes from a three-wire serial port.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on a clean clone of 97bc806
-(empty HOME, a read-only copy of shared/ beside it, 8 cores; wall time 2776 s, past the
-30 minutes aimed at, see the design notes, "CI time of the fourth design"), over the corners tt,
-ss_hot, ss_cold and ff_cold. The core (final driver, M1, M2, VG2 bias) is drawn and
+Every figure below comes from the `.ci/run` of 2026-12-24 on a clean clone of 1801d2c
+(empty HOME, shared/ beside it, 8 cores; wall time 4744 s, past the 30 minutes aimed at,
+see the design notes, "CI time of the fourth design"), over the corners tt,
+ss_hot, ss_cold and ff_cold, and for two project rows fast devices at 1.62 V and 85 or
+-20 C. The core (final driver, M1, M2, VG2 bias) is drawn and
 extracted (capacitance only), and every bench of the macro simulates that extracted
 core with the other blocks from their schematics ("extracted core" below). Benches of
 detector blocks alone run on schematics. The model rows compare the real-number model
