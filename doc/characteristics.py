@@ -160,6 +160,8 @@ def failure_text(failed):
 
 
 def worst_text(row, values, missing, failed):
+    if not values and not failed:
+        return "not measured"
     unit = row.get("unit", "")
     parts = []
     if values and limited(row):
@@ -174,8 +176,6 @@ def worst_text(row, values, missing, failed):
         parts.append(failure_text(failed))
     if missing:
         parts.append(f"no value at {', '.join(missing)}")
-    if not values and not failed:
-        return "not measured"
     return "; ".join(parts)
 
 
@@ -188,8 +188,8 @@ def typical_text(row, values, missing, failed, typical):
         return "fails" if fails else "no value" if gaps else f"not run at {typical}"
     if not row.get("samples"):
         return with_unit(number(numbers[0]), unit)
-    count = len(numbers) + len(gaps) + len(fails)
-    count = f"{len(numbers)} of {count}" if count > len(numbers) else f"{len(numbers)}"
+    points = len(numbers) + len(gaps) + len(fails)
+    count = f"{len(numbers)} of {points}" if points > len(numbers) else f"{len(numbers)}"
     return with_unit(f"{number(min(numbers))} to {number(max(numbers))}", unit) + \
         f" ({count} samples)"
 

@@ -61,12 +61,16 @@ def read_config(path, root=ROOT):
 
 # FIGURES PRINTED BY A RUN
 
-def read_figures(path):
-    """The 'name = number' lines of a post or command log. Other lines are notes."""
+def read_lines(path):
     try:
-        lines = Path(path).read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except OSError as error:
         raise RunError(f"cannot read {path}: {error.strerror}") from None
+
+
+def read_figures(path):
+    """The 'name = number' lines of a post or command log. Other lines are notes."""
+    lines = read_lines(path)
     figures = {}
     for number, line in enumerate(lines, start=1):
         if " = " not in line:
@@ -96,28 +100,25 @@ def bench_runs(run, bench):
     return {point_name(child.name): child for child in sorted(folder.iterdir()) if child.is_dir()}
 
 
+def run_log(folder):
+    """A run's post log, or the command's log for a command bench; None if neither."""
+    return next((Path(folder) / name for name in ("post.log", "command.log")
+                 if (Path(folder) / name).is_file()), None)
+
+
 def run_figures(folder):
-    """Figures of one run: its post log, or the command's log for a command bench."""
-    for name in ("post.log", "command.log"):
-        if (Path(folder) / name).is_file():
-            return read_figures(Path(folder) / name)
-    return None
+    """Figures of one run, from its log."""
+    log = run_log(folder)
+    return read_figures(log) if log else None
 
 
 def run_notes(folder):
-    """The 'note:' lines of a run's post log or command log, without the line
-    that only says which figure was left out."""
-    for name in ("post.log", "command.log"):
-        path = Path(folder) / name
-        if path.is_file():
-            try:
-                lines = path.read_text().splitlines()
-            except OSError as error:
-                raise RunError(f"cannot read {path}: {error.strerror}") from None
-            notes = [line.strip()[len("note:"):].strip() for line in lines
-                     if line.strip().startswith("note:")]
-            return [note for note in notes if not note.endswith(" is not printed")]
-    return []
+    """The 'note:' lines of a run's log, without the line that only says which
+    figure was left out."""
+    log = run_log(folder)
+    notes = [line.strip()[len("note:"):].strip() for line in (read_lines(log) if log else [])
+             if line.strip().startswith("note:")]
+    return [note for note in notes if not note.endswith(" is not printed")]
 
 
 def extracted_cells(folder):
