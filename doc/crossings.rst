@@ -564,20 +564,22 @@ and the device corners. Two crossings at 1.62 V that no locked corner holds are 
 ``signoff/polar_pa.toml`` and run in CI: detector_tracking_ff_hot (fast devices, 85 C) and
 detector_tracking_ff_cold_1v62 (fast devices, -20 C), each with ten mismatch samples, the
 resistors and capacitors of the fast corner's locked corner and VDDH 3.0 V. On the landed
-netlists (det_pad in front of the RFOUT ladder), scratch runs of ``signoff sim signoff/polar_pa.toml det_track --corner C
---at temp=T --at vdd=1.62 --at vddh=3.0 --samples 10`` on the extracted core read:
+netlists (det_pad in front of the RFOUT ladder), scratch runs of ``signoff sim
+signoff/polar_pa.toml det_track --corner C --at temp=T --at vdd=V --at vddh=H --samples
+10`` on the extracted core, C being the locked corner of the same devices, read as below;
+ss_cold, ss_hot and ff_cold mark the locked corners, which CI runs:
 
-======================  ==================  ========================
-Crossing                Tracking error      Samples past 3 deg
-======================  ==================  ========================
-ff, 1.62 V, 85 C        0.64-3.32 deg       1 of 10 (run of 29b7124)
-ff, 1.62 V, -20 C       1.63-4.75 deg       6 of 10
-tt, 1.62 V, -20 C       1.44-2.85 deg       none
-======================  ==================  ========================
+========  ==============  ==============  ==============  ==============
+Devices   1.62 V, -20 C   1.62 V, 85 C    1.98 V, -20 C   1.98 V, 85 C
+========  ==============  ==============  ==============  ==============
+tt        1.44-2.85 deg   0.02-1.25 deg   0.03-1.24 deg   0.96-2.50 deg
+ss        ss_cold         ss_hot          0.41-2.32 deg   0.05-1.76 deg
+ff        1.63-4.75 deg   0.64-3.32 deg   ff_cold         1.87-2.84 deg
+========  ==============  ==============  ==============  ==============
 
-Both rows miss and stand in ``signoff/pending``. Typical devices at 1.62 V and -20 C meet
-the row with 0.15 deg to spare and are not a row of their own, to keep CI time.
-
-The other crossings of 1.62 and 1.98 V with -20 and 85 C were run only with det_pad moved
-behind the signal limiter, a design that was not landed (design notes, "Tracking off the
-locked corners"); on the landed netlists they have not been run.
+Each figure spans the ten samples; at 1.98 V VDDH is 3.6 V. The fast crossing at 85 C is
+a run of 29b7124, the others runs of 1801d2c and cc2d1cc; the three carry the same
+netlists. Only the two fast crossings at 1.62 V miss (six and one of ten samples past 3
+deg); both rows stand in ``signoff/pending``. The six that meet are not rows of their
+own, to keep CI time. The least margin is with fast devices at 1.98 V and 85 C (0.16
+deg).

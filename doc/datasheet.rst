@@ -331,7 +331,9 @@ in ``signoff/pending``:
   operating phase spans 98 to 201 deg. Detector tracking is met at the four locked
   corners all the same (0.09 to 1.76 deg over 40 samples), but with fast devices at
   1.62 V it misses at 85 C (3.32 deg) and at -20 C (4.75 deg), where VENV at 1.8 V stands
-  above VDD and the replica's own phase moves most (Corner crossings).
+  above VDD and the replica's own phase moves most. The other six crossings of 1.62 and
+  1.98 V with -20 and 85 C meet it, with 0.16 deg to spare at the least (scratch runs,
+  ten samples each, extracted core; Corner crossings).
 - At ss_hot the start-up takes 212 ns, and at ss_cold the reading is still moving at the
   end of det_start. At ss_cold the polar run's held reading moves 0.55 deg after hold,
   so its phase error is withheld.

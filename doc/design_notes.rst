@@ -973,13 +973,48 @@ signal limiter moves -1.75 deg there and the detector-input error is 2.98 deg, a
 replica's change. At typical devices (sample 6) the replica moves +0.85 deg and the two
 limiters 2.11 and 2.24 deg.
 
-The landed design keeps det_pad in front of the RFOUT ladder. On it the two crossings at
-1.62 V and -20 C read 1.44 to 2.85 deg (typical devices, met) and 1.63 to 4.75 deg (fast
-devices, six samples past 3 deg); the fast one is a row beside the one at 85 C, and both
-stand in ``signoff/pending`` (Corner crossings, "Detector tracking at the supply and
-temperature crossings"). The replica's own phase change above VDD stays the open cause; eight
-replicas in all have now been run against it (the two of the fourth design's plan and the
-six above).
+The landed design keeps det_pad in front of the RFOUT ladder. On its netlists (29b7124 and every
+commit since carry the same ones) det_track with ten mismatch samples has now run once at
+all eight of those crossings, in the same scratch runs on the extracted core:
+
+========  ==============  ==============  ==============  ==============
+Devices   1.62 V, -20 C   1.62 V, 85 C    1.98 V, -20 C   1.98 V, 85 C
+========  ==============  ==============  ==============  ==============
+tt        1.44-2.85 deg   0.02-1.25 deg   0.03-1.24 deg   0.96-2.50 deg
+ss        ss_cold         ss_hot          0.41-2.32 deg   0.05-1.76 deg
+ff        1.63-4.75 deg   0.64-3.32 deg   ff_cold         1.87-2.84 deg
+========  ==============  ==============  ==============  ==============
+
+Only the two fast crossings at 1.62 V miss (six and one of ten samples past 3 deg). They
+are the rows detector_tracking_ff_cold_1v62 and detector_tracking_ff_hot and stand in
+``signoff/pending`` (Corner crossings, "Detector tracking at the supply and temperature
+crossings"). The six that meet are not rows, to keep CI time; the margin is smallest with
+fast devices at 1.98 V and 85 C (0.16 deg) and typical devices at 1.98 V and 85 C (0.50
+deg).
+
+Four more replicas were screened on a scratch replica-only bench, not part of the
+project: the replica and its ladder behind the macro's predriver, with the extracted core
+and the load network on the predriver output, a tanh clock through 50 ohm, 30 ns at each
+VENV state and no mismatch. It gives the kept replica -0.15 (tt), -1.09 (ss_hot), +1.63
+(ss_cold), -0.53 (ff_cold), -1.07 (fast, 1.62 V, 85 C), +2.52 (fast, 1.62 V, -20 C) and
++1.69 deg (typical, 1.62 V, -20 C). Its rising and falling edges move by up to 6.9 and 8.8
+deg, in opposite directions at the slow corners, and the fundamental keeps what is left.
+Each of the four drives the PMOS pull-up's gate through a 1 pF MIM from its inverter, so
+that the gate swings below VENV by the same amount at every envelope:
+
+- Top of the gate held by a PMOS clamp one threshold above VENV, the NMOS pull-up kept:
+  +1.80 to +6.73 deg. The clamp only pulls down, so after the step to 1.8 V the gate
+  stays low, the pull-up stays on longer and the ratio between the states falls to 2.8 to
+  3.4.
+- The same with the NMOS pull-up removed and the PMOS at w=96: +6.56 to +26.59 deg.
+- A cross-coupled clamp pair, which holds the gate's top at VENV in both directions, no
+  NMOS pull-up: +4.51 to +6.26 deg at every corner. The output dips to -0.27 V at 0.5 V
+  as the gate's edge couples through, and its shape still changes with VENV.
+- The cross-coupled pair with the NMOS pull-up kept: -4.89 to +0.37 deg.
+
+None was run in the macro. The replica's own phase change with VENV stays the open cause;
+twelve replicas in all have now been run against it (the two of the fourth design's plan,
+the six above on the short macro bench and these four).
 
 Where the fourth design stands
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

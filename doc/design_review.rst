@@ -564,8 +564,8 @@ macro off the locked corners.
      - A datasheet sentence; failing points written as failing.
      - Tests of the table of characteristics' generator.
    * - F2
-     - Tracking read 3.32 deg at fast devices, 1.62 V, 85 C: the replica follows VENV
-       above VDD; the pad set the limiters 3 dB apart.
+     - Tracking read 3.32 deg at fast devices, 1.62 V, 85 C; the replica follows VENV
+       above VDD.
      - serious
-     - Open: three channel-match and six replica attempts missed.
-     - det_track rows at three 1.62 V crossings.
+     - Open after three channel-match and ten replica attempts.
+     - det_track at eight crossings; rows where it misses.
