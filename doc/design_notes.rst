@@ -973,9 +973,9 @@ signal limiter moves -1.75 deg there and the detector-input error is 2.98 deg, a
 replica's change. At typical devices (sample 6) the replica moves +0.85 deg and the two
 limiters 2.11 and 2.24 deg.
 
-The landed design keeps det_pad in front of the RFOUT ladder. On its netlists (29b7124 and every
-commit since carry the same ones) det_track with ten mismatch samples has now run once at
-all eight of those crossings, in the same scratch runs on the extracted core:
+The landed design keeps det_pad in front of the RFOUT ladder. On its netlists, which
+29b7124 and every commit since carry, det_track with ten mismatch samples has now run
+once at all eight of those crossings, in the same scratch runs on the extracted core:
 
 ========  ==============  ==============  ==============  ==============
 Devices   1.62 V, -20 C   1.62 V, 85 C    1.98 V, -20 C   1.98 V, 85 C
