@@ -975,22 +975,13 @@ limiters 2.11 and 2.24 deg.
 
 The landed design keeps det_pad in front of the RFOUT ladder. On its netlists, which
 29b7124 and every commit since carry, det_track with ten mismatch samples has now run
-once at all eight of those crossings, in the same scratch runs on the extracted core:
-
-========  ==============  ==============  ==============  ==============
-Devices   1.62 V, -20 C   1.62 V, 85 C    1.98 V, -20 C   1.98 V, 85 C
-========  ==============  ==============  ==============  ==============
-tt        1.44-2.85 deg   0.02-1.25 deg   0.03-1.24 deg   0.96-2.50 deg
-ss        ss_cold         ss_hot          0.41-2.32 deg   0.05-1.76 deg
-ff        1.63-4.75 deg   0.64-3.32 deg   ff_cold         1.87-2.84 deg
-========  ==============  ==============  ==============  ==============
-
-Only the two fast crossings at 1.62 V miss (six and one of ten samples past 3 deg). They
-are the rows detector_tracking_ff_cold_1v62 and detector_tracking_ff_hot and stand in
-``signoff/pending`` (Corner crossings, "Detector tracking at the supply and temperature
-crossings"). The six that meet are not rows, to keep CI time; the margin is smallest with
-fast devices at 1.98 V and 85 C (0.16 deg) and typical devices at 1.98 V and 85 C (0.50
-deg).
+once at all eight of those crossings, in the same scratch runs on the extracted core; the
+table of their figures is in the corner crossings note ("Detector tracking at the supply
+and temperature crossings"). Only the two fast crossings at 1.62 V miss: 1.63 to 4.75 deg
+at -20 C and 0.64 to 3.32 deg at 85 C. They are the rows detector_tracking_ff_cold_1v62
+and detector_tracking_ff_hot and stand in ``signoff/pending``. The six that meet are not
+rows, to keep CI time; the margin is smallest with fast devices at 1.98 V and 85 C (0.16
+deg) and typical devices at 1.98 V and 85 C (0.50 deg).
 
 Four more replicas were screened on a scratch replica-only bench, not part of the
 project: the replica and its ladder behind the macro's predriver, with the extracted core
