@@ -122,6 +122,13 @@ Failures met while drawing:
   by the row's own vias. When the planted strap fault cut it, the vss label on met4 was
   left floating and LVS reported an untied substrate instead of M1's open sources. The
   strap now carries its own via stack, stopping 0.1 um short of the row's vias.
+- licon.15 (npc round a poly licon, 0.1 um): the npc over each gate bus stopped at
+  the bus ends, and the centred licon arrays left 0.06 um (decap rows) and 0.09 um
+  (driver pfet) at the end cuts. The npc is now drawn 0.1 um round the licon area of
+  every bus. The kit's KLayout deck here has no licon.15, so
+  ``tests/test_layout_rules.py`` checks it on the drawn core, and finds the four short
+  ends again with the planted patch ``tests/faults/npc_enclosure.patch``. npc is not
+  extracted: the extracted netlist of the core is the same before and after.
 
 After these, DRC (KLayout and Magic) and LVS pass. The planted fault
 (``tests/faults/m1_source_strap.patch``) moves the strap's top 0.5 um down on every

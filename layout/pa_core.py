@@ -128,8 +128,9 @@ def mos(x0, y0, nf, w, l, kind="n", hv=False, even_up=False, top_level=4,
         box("poly", gx, bus_y0, gx + l, y0 + w + 0.13)
     bx0, bx1 = x0 + SD, x0 + width - SD
     box("poly", bx0, bus_y0, bx1, bus_y1)
-    box("npc", bx0, y0 - 0.565, bx1, y0 - 0.195)
-    cuts("licon", bx0 + 0.06, y0 - 0.465, bx1 - 0.06, y0 - 0.295, 0.17, 0.17)
+    contacts = (bx0 + 0.06, y0 - 0.465, bx1 - 0.06, y0 - 0.295)
+    box("npc", *grow(contacts, 0.1))    # the kit's least npc enclosure of a poly licon
+    cuts("licon", *contacts, 0.17, 0.17)
     box("li", bx0, y0 - 0.545, bx1, y0 - 0.215)
     cuts("mcon", bx0 + 0.06, y0 - 0.465, bx1 - 0.06, y0 - 0.295, 0.17, 0.19)
     gate = box("m1", bx0, y0 - 0.525, bx1, y0 - 0.235)

@@ -38,9 +38,12 @@ detector blocks alone run on schematics. The model rows compare the real-number 
 with a transistor run on the extracted core, and the sequencer rows come from Icarus
 and the stock OpenROAD flow. The drawn core's own sign-off
 (`signoff run signoff/pa_core.toml`) ends in SIGNOFF PASS: DRC with KLayout and Magic,
-LVS, extraction, core_de_1v8 at every corner and its planted strap fault. The macro's
-sign-off ends in SIGNOFF OPEN, with every miss listed in `signoff/pending`. The
-datasheet (`doc/datasheet.rst`) holds the same figures with the typical column.
+LVS, extraction, core_de_1v8 at every corner and its planted strap fault. The kit's
+KLayout deck on this machine holds no licon.15 (npc round a poly licon, 0.1 um), so a
+unit test checks that rule on the drawn core, with a planted short npc that it must
+find. The macro's sign-off ends in SIGNOFF OPEN, with every miss listed in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) holds the same figures with the
+typical column.
 
 | Row | Limit | Worst (corner) | Source | Status |
 |---|---|---|---|---|
@@ -135,8 +138,8 @@ doc/pa_core_layout.png` from the GDS that `make layout` writes. The core covers
 make            # typical envelope sweep of the whole macro, with its table of figures
 make layout     # draws the core: build/gds/pa_core.gds (never committed)
 make test       # what CI runs: the co-simulation build, the sequencer's Icarus bench,
-                # the measurement unit tests, then the sign-off of the drawn core and
-                # of the whole macro
+                # the unit tests (measurements, the core's npc rule), then the sign-off
+                # of the drawn core and of the whole macro
 make crossings  # the corner crossings, outside CI (doc/crossings.rst)
 make datasheet RUN=build/signoff/polar_pa CORE_RUN=build/signoff/pa_core LABEL="CI run of ..."
                 # the datasheet's plots and table from finished sign-off runs, outside CI
@@ -163,7 +166,7 @@ and docutils for the datasheet (not needed in CI).
 | `rtl/` | the test-mode sequencer |
 | `model/` | the real-number model, its Icarus driver and the OFDM record scripts |
 | `benches/` | ngspice decks and the post scripts that turn their records into figures |
-| `tests/` | unit tests of the post scripts and the datasheet scripts, and the sequencer's Icarus bench |
+| `tests/` | unit tests of the post scripts, the datasheet scripts and the core's npc rule, the planted faults, and the sequencer's Icarus bench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | the klayout.db script that draws the core |
 | `doc/` | datasheet, design review, design notes, corner crossings and the plots with their scripts |
