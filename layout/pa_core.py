@@ -132,7 +132,7 @@ def mos(x0, y0, nf, w, l, kind="n", hv=False, even_up=False, top_level=4,
     box("npc", *grow(contacts, 0.1))    # the kit's least npc enclosure of a poly licon
     cuts("licon", *contacts, 0.17, 0.17)
     box("li", bx0, y0 - 0.545, bx1, y0 - 0.215)
-    cuts("mcon", bx0 + 0.06, y0 - 0.465, bx1 - 0.06, y0 - 0.295, 0.17, 0.19)
+    cuts("mcon", *contacts, 0.17, 0.19)
     gate = box("m1", bx0, y0 - 0.525, bx1, y0 - 0.235)
 
     # STRIPES
